@@ -27,7 +27,7 @@ build/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath build) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-ctrl: build/firca_ctrl.spice
+ctrl: build/firca_ctrl.spice build/firca_ctrl_cosim.spice build/firca_ctrl_cosim.vvp
 
 # Synthesise the controller to kit cells
 build/firca_ctrl.json: rtl/firca_ctrl.sv scripts/synth_ctrl.tcl
@@ -38,15 +38,37 @@ build/firca_ctrl.json: rtl/firca_ctrl.sv scripts/synth_ctrl.tcl
 build/firca_ctrl.spice: build/firca_ctrl.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py $< firca_ctrl $(KIT_SPICE) --junctions -o $@
 
+# Write the co-simulated controller: bridges, kit output buffers and the Verilog top for Icarus
+build/firca_ctrl_cosim.spice build/firca_ctrl_cosim.v &: build/firca_ctrl.json scripts/cosim_netlist.py scripts/spice_netlist.py
+	$(PYTHON) scripts/cosim_netlist.py $< firca_ctrl $(KIT_SPICE) -o build/firca_ctrl_cosim.spice --verilog build/firca_ctrl_cosim.v
+
+# Compile the synthesised netlist on the kit's functional cell models for d_cosim
+build/firca_ctrl_cosim.vvp: build/firca_ctrl_cosim.v build/firca_ctrl.v
+	iverilog -o $@ -DFUNCTIONAL -DUNIT_DELAY=#1 -s firca_ctrl_cosim \
+	  $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v build/firca_ctrl.v build/firca_ctrl_cosim.v
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Run the Python and Icarus tests, then sign off every configuration
+# Cores for each configuration but the column's, which takes the rest
+SIDE_JOBS ?= 2
+
+# Run the Python and Icarus tests, then sign off every configuration, side by side with the cores
+# split between them, and print each one's report whole
 test: all
 	$(PYTHON) -m pytest -v tests
-	@status=0; for config in $(CONFIGS); do \
-	  echo "open items, from signoff/pending:"; cat signoff/pending; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config -j $(JOBS) || status=1; \
+	@echo "open items, from signoff/pending:"; cat signoff/pending
+	@mkdir -p build
+	@side=$$(( $(words $(CONFIGS)) - 1 )); rest=$$(( $(JOBS) - $(SIDE_JOBS) * side )); [ $$rest -ge 1 ] || rest=1; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  share=$(SIDE_JOBS); [ $$name = firca ] && share=$$rest; \
+	  echo "signoff run $$config -j $$share, report in build/signoff.$$name.log"; \
+	  ( signoff run $$config -j $$share > build/signoff.$$name.log 2>&1; echo $$? > build/signoff.$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "=== signoff run $$config"; cat build/signoff.$$name.log; \
+	  [ "$$(cat build/signoff.$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; exit $$status
 
 # Run one bench at one corner
@@ -60,3 +82,6 @@ convert: all
 
 clean:
 	rm -rf build
+
+# Layout, margins and crossings rules
+-include mk/*.mk

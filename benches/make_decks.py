@@ -21,18 +21,8 @@ def harness():
     act = " ".join(f"a{i}" for i in range(ROWS))
     wwl = " ".join(f"wwl{i}" for i in range(ROWS))
     lines = [HEAD + "* Column test harness: supplies, pins and the column itself",
-             ".include ../cells/firca_col.spice", ".include ../build/firca_ctrl.spice", "",
+             ".include ../cells/firca_col.spice", "",
              ".param tclk=500n tedge=5n tramp=2u", "",
-             "* KLU solves the same time points as Sparse in two thirds of the time on this column.",
-             "* The charge tolerance is 1e-17 C because a flop's inner nodes hold about 2 fC: at the default",
-             "* 1e-14 C a time step can jump a latch's transition and a flop then changes on the wrong edge.",
-             "* Second-order Gear damps the ringing that the trapezoidal rule leaves on a latch pair.",
-             "* A step could still flip a latch whose clock was low; the controller's kit cells carry estimated",
-             "* junction areas, which made such flips rarer but not impossible (failure note on the",
-             "* controller's flops).",
-             "* Bypass skips a device whose terminal voltages moved less than the tolerances: the function",
-             "* bench at tt, run to 45 us, took a third less time with it and read the same counts.",
-             ".option klu method=gear maxord=2 chgtol=1e-17 bypass=1", "",
              "* the clock, with 5 ns edges",
              "vclk clks 0 pulse(0 {vdd} 0 {tedge} {tedge} {tclk/2-tedge} {tclk})", "rclk clks clk 100", "",
              "* supply from 0 V through its source resistance",
@@ -52,6 +42,32 @@ def harness():
     lines += ["", "* outputs loaded like a pad each"]
     lines += [f"c{name} {name} 0 50f" for name in OUTPUTS]
     return "\n".join(lines) + "\n"
+
+
+def cosim_view():
+    return "\n".join([
+        HEAD + "* Controller co-simulated: the synthesised netlist in Icarus, kit buffers on its outputs",
+        ".include ../build/firca_ctrl_cosim.spice", "",
+        ".model ctrl_logic d_cosim simulation=\"ivlng\" sim_args=[\"$ROOT/build/firca_ctrl_cosim.vvp\"]", "",
+        "* Keep the default truncation tolerance, which any XSPICE device lowers to 1 for the whole circuit",
+        ".option xtrtol=7",
+        "* KLU solves the same time points as Sparse in two thirds of the time on this column.",
+        "* Second-order Gear: with the trapezoidal rule, or with bypass, the steps that the co-simulated",
+        "* column takes let the comparator decide a few millivolts of overdrive the wrong way.",
+        ".option klu method=gear maxord=2", ""])
+
+
+def transistor_view():
+    return "\n".join([
+        HEAD + "* Controller as the kit's transistors, with estimated junction areas",
+        ".include ../build/firca_ctrl.spice", "",
+        "* KLU solves the same time points as Sparse in two thirds of the time on this column.",
+        "* The charge tolerance is 1e-17 C because a flop's inner nodes hold about 2 fC: at the default",
+        "* 1e-14 C a time step can jump a latch's transition and a flop then changes on the wrong edge.",
+        "* Second-order Gear damps the ringing that the trapezoidal rule leaves on a latch pair.",
+        "* Bypass skips a device whose terminal voltages moved less than the tolerances: the function",
+        "* bench at tt, run to 45 us, took a third less time with it and read the same counts.",
+        ".option klu method=gear maxord=2 chgtol=1e-17 bypass=1", ""])
 
 
 def pulse(name, node, windows, level="{vdd}"):
@@ -86,7 +102,7 @@ def writes(pattern):
 
 def saves(table_name):
     nodes = "v(vdd) v(done) " + " ".join(f"v(count{bit})" for bit in range(7)) + " v(start) i(vvdd)"
-    inner = "v(xcol.xana.vint) v(xcol.rbl) v(xcol.vwlh)"
+    inner = "v(xcol.xana.vint) v(xcol.rbl) v(xcol.vwlh) v(xcol.en_rwl)"
     return [".tran 10n {tstop} 0 20n uic", "", f".save {nodes}", f".save {inner}", "",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {table_name} {nodes} {inner}", ".endc"]
@@ -99,12 +115,14 @@ def dot_product():
              ".param tdone1={tstart1+(43+4*nrows)*tclk}",
              ".param tstart2={tdone1+3*tclk}",
              ".param tdone2={tstart2+(11+4*nrows)*tclk}",
-             ".param tstop={tdone2+4*tclk}", ""]
+             ".param tstop={(conversions > 1) ? tdone2+4*tclk : tdone1+4*tclk}", ""]
     lines += writes("1" * ROWS)
     lines += ["", "* activations of the first nrows rows, held throughout"]
     lines += [f"va{i} a{i}s 0 pwl(0 0 {{tramp}} {{(nrows>{i})?vdd:0}})" for i in range(ROWS)]
-    lines += ["", "* START pulses, changed on falling clock edges",
-              pulse("start", "starts", [("tstart1-tclk/2", "tstart1+tclk/2"), ("tstart2-tclk/2", "tstart2+tclk/2")]), ""]
+    lines += ["", "* START pulses, changed on falling clock edges; the second only for two conversions",
+              pulse("start", "starts", [("tstart1-tclk/2", "tstart1+tclk/2")])[:-1]
+              + " {tstart2-tclk/2} 0 {tstart2-tclk/2+tedge} {(conversions > 1) ? vdd : 0}"
+              + " {tstart2+tclk/2} {(conversions > 1) ? vdd : 0} {tstart2+tclk/2+tedge} 0)", ""]
     lines += saves("conversion.txt")
     return "\n".join(lines) + "\n"
 
@@ -160,15 +178,20 @@ def test_wake():
     return "\n".join(lines) + "\n"
 
 
-def deck(title, include_name, rows=None):
-    body = f"{title}\n" + HEAD + (f".param nrows={rows}\n" if rows is not None else "") + f".include {include_name}\n.end\n"
-    return body
+def deck(title, include_name, rows=None, view="controller_cosim.inc", conversions=None):
+    params = f".param nrows={rows}\n" if rows is not None else ""
+    if conversions is not None:
+        params += f".param conversions={conversions}\n"
+    return f"{title}\n" + HEAD + params + f".include {view}\n.include {include_name}\n.end\n"
 
 
 def main():
-    files = {"column.inc": harness(), "dp.inc": dot_product()}
+    files = {"column.inc": harness(), "dp.inc": dot_product(),
+             "controller_cosim.inc": cosim_view(), "controller_transistors.inc": transistor_view()}
     for rows in (0, 1, 8, 16):
-        files[f"dp{rows}.sp"] = deck(f"FIRCA conversion at dot product {rows}", "dp.inc", rows)
+        files[f"dp{rows}.sp"] = deck(f"FIRCA conversion at dot product {rows}", "dp.inc", rows, conversions=2)
+    files["power.sp"] = deck("FIRCA supply power over a conversion at dot product 16, controller as transistors",
+                             "dp.inc", 16, view="controller_transistors.inc", conversions=1)
     files["function.inc"] = read_back("All 16 rows written and read back one-hot, with an idle gap",
                                       FUNCTION_PATTERN, tuple(range(ROWS)), FUNCTION_GAP_BEFORE)
     files["pattern.inc"] = read_back("A mixed pattern written and four rows read back one-hot",

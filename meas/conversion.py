@@ -46,6 +46,7 @@ def supply_power(table, start, stop):
 
 
 def measure(table, rows, runs=2):
+    """Counts and the worst count error of every conversion."""
     vdd = max(column(table, "v(vdd)"))
     if vdd < 1.0:
         raise MeasurementError(f"the supply only reached {vdd:.3f} V")
@@ -59,19 +60,42 @@ def measure(table, rows, runs=2):
     starts = crossings(table["time"], column(table, "v(start)"), 0.5 * vdd)
     if len(starts) != runs:
         raise MeasurementError(f"{len(starts)} START pulses, {runs} expected")
-    figures["power_uw"] = supply_power(table, starts[-1], done[-1][0]) * 1e6
+    return figures
+
+
+def measure_power(table, rows):
+    """Supply power from the end of the first conversion's wake-up wait to its DONE.
+
+    The wordlines are enabled when PRE begins, so the window holds PRE, INT and DIS: the phases
+    of START to DONE of any later conversion. The count must be exact, or the window is not one.
+    """
+    figures = measure(table, rows, runs=1)
+    if figures["count"] != 4 * rows:
+        raise MeasurementError(f"the conversion counted {figures['count']}, not {4 * rows}")
+    vdd = max(column(table, "v(vdd)"))
+    done = conversions(table, vdd)[0][0]
+    start = crossings(table["time"], column(table, "v(start)"), 0.5 * vdd)[0]
+    enables = [edge for edge in crossings(table["time"], column(table, "v(xcol.en_rwl)"), 0.5 * vdd)
+               if start < edge < done]
+    if len(enables) != 1:
+        raise MeasurementError(f"{len(enables)} wordline enables between START and DONE, 1 expected")
+    figures["power_uw"] = supply_power(table, enables[0], done) * 1e6
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rows", type=int, required=True, help="active rows, N")
+    parser.add_argument("--runs", type=int, default=2, help="conversions expected")
+    parser.add_argument("--power", action="store_true",
+                        help="one conversion: its exact count and the supply power from the end of its wake-up wait")
     parser.add_argument("--table", default=None, help="wrdata table (default: conversion.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     path = args.table or Path(os.environ.get("SIGNOFF_DIR", ".")) / "conversion.txt"
     print(f"reading {path}")
     try:
-        figures = measure(read_table(path), args.rows)
+        table = read_table(path)
+        figures = measure_power(table, args.rows) if args.power else measure(table, args.rows, args.runs)
     except MeasurementError as error:
         sys.exit(f"conversion measurement failed: {error}")
     for name, value in figures.items():

@@ -11,10 +11,13 @@ VDD = 1.8
 STEP = 10e-9
 
 
-def conversion_table(path, done_events, starts, current=lambda t: 2e-6, stop=None, mid_bit=None):
-    """Write a wrdata-style table: START pulses, and DONE rising with COUNT at each event."""
+def conversion_table(path, done_events, starts, current=lambda t: 2e-6, stop=None, mid_bit=None,
+                     enables=()):
+    """Write a wrdata-style table: START pulses, DONE rising with COUNT at each event, and the
+    wordline enable high over each (rise, fall) window."""
     stop = stop or max([t for t, _ in done_events] + starts) + 2e-6
-    names = ["time", "v(vdd)", "v(done)"] + [f"v(count{bit})" for bit in range(7)] + ["v(start)", "i(vvdd)"]
+    names = ["time", "v(vdd)", "v(done)"] + [f"v(count{bit})" for bit in range(7)] + ["v(start)", "i(vvdd)",
+                                                                                   "v(xcol.en_rwl)"]
     lines = [" ".join(names)]
     steps = int(stop / STEP)
     for index in range(steps + 1):
@@ -29,7 +32,8 @@ def conversion_table(path, done_events, starts, current=lambda t: 2e-6, stop=Non
         if mid_bit is not None and t > done_events[0][0]:
             bits[mid_bit] = VDD / 2
         start = VDD if any(s <= t < s + 500e-9 for s in starts) else 0.0
-        row = [t, VDD, done] + bits + [start, -current(t)]
+        enable = VDD if any(rise <= t < fall for rise, fall in enables) else 0.0
+        row = [t, VDD, done] + bits + [start, -current(t), enable]
         lines.append(" ".join(f"{value:.9e}" for value in row))
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -60,11 +64,54 @@ def test_high_bits_decode(tmp_path):
     assert (figures["count1"], figures["count2"], figures["count_err"]) == (64, 127, 63)
 
 
-def test_power_over_second_conversion_only(tmp_path):
-    # 10 uA before the second START, 2 uA after: only 2 uA at 1.8 V counts
-    table = read_table(conversion_table(tmp_path / "c.txt", [(20e-6, 4), (40e-6, 4)], [5e-6, 25e-6],
-                                        current=lambda t: 2e-6 if t >= 25e-6 else 10e-6))
-    assert conversion.measure(table, rows=1)["power_uw"] == pytest.approx(3.6, rel=0.01)
+def test_conversion_prints_no_power(tmp_path):
+    table = read_table(conversion_table(tmp_path / "c.txt", [(20e-6, 4), (40e-6, 4)], [5e-6, 25e-6]))
+    assert "power_uw" not in conversion.measure(table, rows=1)
+
+
+def power_table(tmp_path, count=64, enables=((10e-6, 12e-6),), current=None):
+    # 10 uA through the wake-up wait, 2 uA once the wordlines are enabled at 10 us
+    current = current or (lambda t: 2e-6 if t >= 10e-6 else 10e-6)
+    return read_table(conversion_table(tmp_path / "p.txt", [(30e-6, count)], [1e-6], current=current,
+                                       enables=enables))
+
+
+def test_power_from_wordline_enable_to_done(tmp_path):
+    figures = conversion.measure_power(power_table(tmp_path), rows=16)
+    assert figures["count"] == 64
+    assert figures["power_uw"] == pytest.approx(3.6, rel=0.01)
+
+
+def test_power_window_ends_at_done(tmp_path):
+    # 20 uA after DONE must not count
+    table = power_table(tmp_path, current=lambda t: 20e-6 if t >= 30e-6 else (2e-6 if t >= 10e-6 else 10e-6))
+    assert conversion.measure_power(table, rows=16)["power_uw"] == pytest.approx(3.6, rel=0.01)
+
+
+def test_power_window_starts_on_the_rising_enable(tmp_path):
+    # The enable falls at 20 us; a window from that edge would read 3.6 uW only after it
+    table = power_table(tmp_path, enables=((10e-6, 20e-6),),
+                        current=lambda t: 2e-6 if t >= 20e-6 else (10e-6 if t < 10e-6 else 6e-6))
+    assert conversion.measure_power(table, rows=16)["power_uw"] == pytest.approx(1.8 * 4.0, rel=0.01)
+
+
+def test_power_needs_the_exact_count(tmp_path):
+    with pytest.raises(MeasurementError, match="counted 63"):
+        conversion.measure_power(power_table(tmp_path, count=63), rows=16)
+
+
+@pytest.mark.parametrize("enables", [(), ((10e-6, 12e-6), (14e-6, 16e-6))])
+def test_power_needs_one_wordline_enable(tmp_path, enables):
+    with pytest.raises(MeasurementError, match="wordline enables"):
+        conversion.measure_power(power_table(tmp_path, enables=enables), rows=16)
+
+
+def test_power_cli_fails_on_a_wrong_count(tmp_path):
+    path = tmp_path / "p.txt"
+    conversion_table(path, [(30e-6, 60)], [1e-6], enables=((10e-6, 12e-6),))
+    with pytest.raises(SystemExit) as exit_info:
+        conversion.main(["--rows", "16", "--power", "--table", str(path)])
+    assert exit_info.value.code != 0
 
 
 def test_missing_conversion_fails(tmp_path):

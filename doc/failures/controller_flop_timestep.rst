@@ -116,3 +116,19 @@ In both steps the gated clock was at 0 V and the inner clocks of those flops bel
 was still high (in ``dp16`` it fell 8 ns later), so nothing in the circuit drove those slaves: it is
 the same fault in a new place, in the interval in which the comparator was deciding. Both rows
 stand in ``signoff/pending`` with their figures.
+
+Result of co-simulation
+-----------------------
+
+The whole-column benches no longer simulate the controller as transistors. They run the synthesised
+netlist in Icarus through ngspice's d_cosim, on the kit's functional cell models, with an
+``adc_bridge`` at VDD/2 on each input and a ``dac_bridge`` into one kit ``sky130_fd_sc_hd__buf_2``,
+simulated as transistors, on each output (``scripts/cosim_netlist.py``). The logic then holds its
+state by construction, and its timing is left to static timing. Only the ``power`` bench keeps the
+transistor controller, at tt, and it must count 64 for its figure to stand.
+
+In the runs of 2026-12-26 on the uncommitted tree, one bench at one corner at a time with the
+machine fully loaded, every conversion of ``dp0``, ``dp1``, ``dp8`` and ``dp16`` counted within
+one of 4 N at all five corners, ``dp8`` read 31 and 32 at fs_cold and ``dp16`` 63 and 64 at
+sf_cold. ``dp16`` took 93 s at tt and at fs_cold against 23 minutes with the transistor controller,
+and the ``power`` bench read 64 at tt in 14.7 minutes, the same count as co-simulated ``dp16``.
