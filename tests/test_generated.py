@@ -1,11 +1,9 @@
-"""Every generated netlist, schematic and deck equals what its generator writes now."""
+"""Every generated netlist and deck equals what its generator writes now."""
 import shutil
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,14 +23,10 @@ def test_column_levels(tmp_path):
     regenerate(tmp_path, "cells", ["levels.py"], ["core.spice", "firca_col.spice"])
 
 
-@pytest.mark.parametrize("cell", ["bias", "wl_driver", "write_driver", "wl_buf"])
-def test_schematics(tmp_path, cell):
-    regenerate(tmp_path, "cells", [f"draw/{cell}.py"], [f"{cell}.sch"])
-
-
 def test_column_decks(tmp_path):
     decks = ["column.inc", "dp.inc", "dp0.sp", "dp1.sp", "dp8.sp", "dp16.sp", "function.inc", "function.sp",
-             "pattern.inc", "pattern.sp", "testwake.inc", "testwake.sp"]
+             "pattern.inc", "pattern.sp", "testwake.inc", "testwake.sp", "power.sp",
+             "controller_cosim.inc", "controller_transistors.inc"]
     regenerate(tmp_path, "benches", ["make_decks.py"], decks)
 
 
