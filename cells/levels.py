@@ -33,9 +33,7 @@ def core():
             source = "VSS" if unit == length - 1 else f"REPS{string}{unit + 1}"
             lines.append(f"xrep{string}{unit} {drain} VDD VWLH {source} VSS replica_port")
     lines += ["", "* bitline clamp", "xclamp RBL SNS MI VBP PD VDD VSS clamp",
-              "", "* estimated wire loads", "crbl RBL VSS 30f"]
-    lines += [f"crwl{i} RWL{i} VSS 10f" for i in ROWS]
-    lines += [".ends core", ""]
+              "", "* wire loads come from the extracted layout", ".ends core", ""]
     return "\n".join(lines)
 
 
