@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bitline shift and headroom margins."""
+"""Bitline level and shift from one to sixteen rows."""
 import argparse
 import os
 import sys
@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.waveform import MeasurementError, column, read_table  # noqa: E402
 
 CASES = {"conv1": (1, 0), "conv16": (16, 0), "test1": (1, 1), "test16": (16, 1)}
-VALUES = ("rbl", "rd_vds", "rd_vdsat", "m1_vds", "m1_vdsat", "mo_vds", "mo_vdsat")
+VALUES = ("rbl",)
 
 
 def cases(table):
@@ -26,13 +26,6 @@ def cases(table):
     return found
 
 
-def headroom(case):
-    """V_DS - V_DSAT of the read device, M1 and the mirror's output cascode, in volts."""
-    return {"rd": case["rd_vds"] - case["rd_vdsat"],
-            "m1": case["m1_vds"] - case["m1_vdsat"],
-            "mo": abs(case["mo_vds"]) - abs(case["mo_vdsat"])}
-
-
 def measure(table):
     found = cases(table)
 
@@ -41,11 +34,6 @@ def measure(table):
     shift_test = abs(found["test16"]["rbl"] - found["test1"]["rbl"])
     figures = {"rbl_conv1_v": found["conv1"]["rbl"], "rbl_test1_v": found["test1"]["rbl"],
                "shift_mv": 1e3 * max(shift_conv, shift_test)}
-
-    # keep the smallest margin of each device over the cases
-    margins = [headroom(case) for case in found.values()]
-    for device in ("rd", "m1", "mo"):
-        figures[f"margin_{device}_mv"] = 1e3 * min(margin[device] for margin in margins)
     return figures
 
 

@@ -17,7 +17,8 @@ EDGE = 0.01
 ROWS = (1, 16)
 OUTPUT, FEEDBACK, PROBE = "v(vwlh)", "v(fb)", "i(vprobe)"
 RWLS = ("v(xana.rwl0)", "v(xana.rwl15)")
-STORED = ("v(xana.xcore.xcell0.q)", "v(xana.xcore.xcell15.q)")
+MIRROR = "v(xana.mi)"
+MIRROR_DROP = 0.1
 
 
 def double_injection(tv, ti):
@@ -77,11 +78,15 @@ def settling(table, pre=PRE, settled=SETTLED):
     vwlh = column(table, OUTPUT)
     final = average(time, vwlh, time[-1] - settled, time[-1])
 
-    # check that the rows hold a 1 and that every RWL switches on within PRE
-    for name in STORED:
-        level = sample(time, column(table, name), start)
-        if level < 0.8 * vdd:
-            raise MeasurementError(f"{name} is {level:.3f} V at PRE start, so the row holds no 1")
+    # Check that the rows hold a 1: the mirror input falls as the column current rises from the
+    # keeper's unit to seventeen. It falls by about 0.24 V at tt, and not at all with empty rows.
+    mirror = column(table, MIRROR)
+    drop = sample(time, mirror, start) - average(time, mirror, time[-1] - settled, time[-1])
+    if drop < MIRROR_DROP:
+        raise MeasurementError(f"MI falls by {drop * 1e3:.1f} mV when the rows switch on, less than "
+                               f"{MIRROR_DROP * 1e3:.0f} mV, so the rows hold no 1")
+
+    # check that every RWL switches on within PRE
     switch_on = []
     for name in RWLS:
         edges = [t for t in crossings(time, column(table, name), final / 2) if start <= t < end]
@@ -92,7 +97,7 @@ def settling(table, pre=PRE, settled=SETTLED):
     # read the error just before INT start
     at_start = vwlh[max(index for index, t in enumerate(time) if t < end)]
     return {"rwl_on_ns": (max(switch_on) - start) * 1e9, "int_start_us": end * 1e6, "vwlh_int_v": at_start,
-            "vwlh_settled_v": final, "settle_mv": 1e3 * abs(at_start - final)}
+            "vwlh_settled_v": final, "mi_drop_mv": 1e3 * drop, "settle_mv": 1e3 * abs(at_start - final)}
 
 
 def measure(folder):

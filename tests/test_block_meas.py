@@ -144,8 +144,7 @@ def test_clamp_loop_figures_printed(tmp_path, capsys):
 
 # Bitline
 
-NOMINAL = {"rbl": 0.4577, "rd_vds": 0.4574, "rd_vdsat": 0.1578, "m1_vds": 0.80, "m1_vdsat": 0.05,
-           "mo_vds": 0.90, "mo_vdsat": 0.05}
+NOMINAL = {"rbl": 0.4577}
 KEYS = {"conv1": (1, 0), "conv16": (16, 0), "test1": (1, 1), "test16": (16, 1)}
 
 
@@ -189,16 +188,6 @@ def test_cases_found_in_any_order(tmp_path):
     assert bitline.measure(table)["shift_mv"] == pytest.approx(4.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("worst", list(KEYS))
-def test_margin_is_the_smallest_over_the_cases(tmp_path, worst):
-    changes = {case: {"rd_vdsat": 0.17, "m1_vdsat": 0.10, "mo_vds": -0.70, "mo_vdsat": -0.06} for case in KEYS}
-    changes[worst] = {"rd_vdsat": 0.20, "m1_vdsat": 0.30, "mo_vds": -0.55, "mo_vdsat": -0.08}
-    figures = bitline.measure(read_table(write_cases(tmp_path / "cases.txt", changes)))
-    assert figures["margin_rd_mv"] == pytest.approx(257.4, abs=1e-6)
-    assert figures["margin_m1_mv"] == pytest.approx(500.0, abs=1e-6)
-    assert figures["margin_mo_mv"] == pytest.approx(470.0, abs=1e-6)
-
-
 def test_missing_case_fails(tmp_path):
     path = write_cases(tmp_path / "cases.txt", order=("conv1", "conv16", "test16", "test16"))
     with pytest.raises(MeasurementError, match="case test1 "):
@@ -213,7 +202,7 @@ def test_bitline_bad_input_fails(tmp_path, monkeypatch, fault):
     elif fault == "garbled":
         garble(path)
     else:
-        path.write_text(path.read_text().replace("m1_vdsat", "m1_vgs"))
+        path.write_text(path.read_text().replace("rbl", "rwl"))
     assert run_main(bitline, [], monkeypatch, tmp_path) not in (0, None)
 
 
@@ -222,7 +211,7 @@ def test_bitline_figures_printed(tmp_path, capsys):
     assert run_main(bitline, ["--table", str(path)]) == 0
     figures = printed(capsys)
     assert figures["shift_mv"] == pytest.approx(1.7, abs=1e-4)
-    assert figures["margin_rd_mv"] == pytest.approx(299.6, abs=1e-3)
+    assert figures["rbl_conv1_v"] == pytest.approx(0.4577, abs=1e-9)
 
 
 # Test pad

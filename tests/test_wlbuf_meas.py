@@ -14,6 +14,7 @@ FREQS = [10 ** (k / 20) for k in range(0, 181)]
 TPRE, TINT, TEDGE = 1e-6, 2e-6, 2e-9
 FINAL = 0.700
 TAU = 0.25e-6
+MI_IDLE = 1.337
 
 
 def driver(gain_dc, pole):
@@ -78,16 +79,22 @@ def time_points(stop):
     return sorted(grid)
 
 
-def write_settle(folder, stop=6e-6, droop=0.600, q=VDD, boost_falls=True, rwl15_rises=True, kick=3e-3):
-    names = ["time", "v(vdd)", "v(vwlh)", "v(boost)", "v(xana.rwl0)", "v(xana.rwl15)",
-             "v(xana.xcore.xcell0.q)", "v(xana.xcore.xcell15.q)"]
+def mi_at(t, drop):
+    """The mirror input, which falls by drop within 0.3 us once the RWLs are on."""
+    if t < TPRE:
+        return MI_IDLE
+    return MI_IDLE - drop * (1 - math.exp(-(t - TPRE) / 0.1e-6))
+
+
+def write_settle(folder, stop=6e-6, droop=0.600, mi_drop=0.235, boost_falls=True, rwl15_rises=True, kick=3e-3):
+    names = ["time", "v(vdd)", "v(vwlh)", "v(boost)", "v(xana.rwl0)", "v(xana.rwl15)", "v(xana.mi)"]
     lines = [" ".join(names)]
     for t in time_points(stop):
         boost = ramp(t, TPRE, 0, VDD)
         if boost_falls:
             boost = ramp(t, TINT, boost, 0) if t > TINT else boost
         rwl = ramp(t, TPRE + 10e-9, 0, FINAL)
-        row = [t, VDD, vwlh_at(t, kick, droop=droop), boost, rwl, rwl if rwl15_rises else 0, q, VDD]
+        row = [t, VDD, vwlh_at(t, kick, droop=droop), boost, rwl, rwl if rwl15_rises else 0, mi_at(t, mi_drop)]
         lines.append(" ".join(f"{value:.12e}" for value in row))
     (folder / "settle.txt").write_text("\n".join(lines) + "\n")
 
@@ -160,6 +167,7 @@ def test_settle_is_the_error_magnitude_at_int_start(tmp_path, droop):
     assert figures["vwlh_settled_v"] == pytest.approx(FINAL, abs=1e-6)
     assert figures["int_start_us"] == pytest.approx(2.00002, abs=1e-6)
     assert figures["rwl_on_ns"] == pytest.approx(11, abs=0.1)
+    assert figures["mi_drop_mv"] == pytest.approx(235, abs=0.5)
 
 
 def test_settle_ignores_the_boost_edge(tmp_path):
@@ -171,7 +179,8 @@ def test_settle_ignores_the_boost_edge(tmp_path):
 @pytest.mark.parametrize("fault, message", [
     ({"boost_falls": False}, "INT never starts"),
     ({"rwl15_rises": False}, "rwl15"),
-    ({"q": 0.5}, "holds no 1"),
+    ({"mi_drop": 0.05}, "hold no 1"),
+    ({"mi_drop": -0.2}, "hold no 1"),
     ({"stop": 3.5e-6}, "too soon"),
 ])
 def test_missing_event_fails(tmp_path, fault, message):
