@@ -3,12 +3,16 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading it against the specification and the
 kit's model cards, with hand calculations and no simulation. A second reading added cases 11 to 13.
+Cases 14 to 17 came from a review of the first cut, which read its CI run and failure notes and
+then the changed plan (co-simulated controller, drawn core, model bench, planted faults).
 Each row names the run that now covers it; a row whose run is not built yet says so, and its item
 stands in ``signoff/pending``. The bench results quoted are those of the CI run of 2026-12-25:
-``.ci/run`` on a clean clone of commit b7f1474, schematic netlists. Every whole-column bench gave a
-value at every corner in that run; two conversions (``dp8`` at fs_cold, ``dp16`` at sf_cold) read
-wrong because the simulated controller's timer moved on a falling clock edge (failure note on the
-controller's flops), and those two rows stand in ``signoff/pending``.
+``.ci/run`` on a clean clone of commit b7f1474, schematic netlists, with the controller as
+transistors. In that run two conversions (``dp8`` at fs_cold, ``dp16`` at sf_cold) read wrong
+because the simulated controller's timer moved on a falling clock edge. Where a row cites the
+co-simulated controller, the figures are those of the single-bench runs of 2026-12-26 in the
+failure note on the controller's flops (section Result of co-simulation), which were made one bench
+at one corner at a time, not by CI.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +29,7 @@ controller's flops), and those two rows stand in ``signoff/pending``.
      - serious
      - Mirror and cascodes on pfet_01v8_lvt, with the headroom window taken from the model cards at
        ss_cold and sf_cold. Steering switches are nMOS or lvt.
-     - ``bitline`` prints the M1 and mirror margins at every corner (least 247 mV for M1 at ss_cold,
+     - ``make margins`` gives the M1 and mirror margins at every corner (``doc/margins.rst``: least 247 mV for M1 at ss_cold,
        355 mV for the mirror output at fs_cold); sf_cold corner
    * - 2
      - With no current between conversions the clamp and mirror starve. At N = 1 one unit current needs
@@ -41,7 +45,7 @@ controller's flops), and those two rows stand in ``signoff/pending``.
        margin at ss_cold is in triode at ff_hot, and dp16 and the test pad read about 20 % low.
      - serious
      - The bitline window is set at ff_hot for M_RD and at ss_cold and sf_cold for M1 and the mirror.
-     - ``bitline`` prints the M_RD margin at every corner (least 241 mV, ff_hot); count and test-pad rows
+     - ``make margins`` gives the M_RD margin at every corner (``doc/margins.rst``: least 241 mV, ff_hot); count and test-pad rows
        met at ff_hot
    * - 4
      - A class-A wl_buf on 0.9 uW slews for 0.3 to 0.6 us when 16 RWLs switch and loses 1.7 to
@@ -54,21 +58,25 @@ controller's flops), and those two rows stand in ``signoff/pending``.
      - The controller's flops alone cost 1.6 to 1.9 uW at 2 MHz, so 4 uW cannot be met.
      - major
      - Design target 6 uW against the 8 uW limit; the 4 uW stretch row stays printed.
-     - ``dp16`` ``power_uw`` at tt
+     - ``power`` ``power_uw`` at tt (``dp16`` read 5.37 uW in the CI run, before the power bench
+       took over the row)
    * - 6
      - The kit's sf is fast nMOS with slow pMOS, so the worst 6T write (slow nMOS, fast pMOS) ran at no
        corner, and one crossing of the specification's ranges was missing.
      - major
      - Corners sf_cold and fs_cold at 1.62 V and 0 C; crossings at ss, 0 C, 1.98 V and at ff,
        70 C, 1.62 V, and passives against transistors.
-     - ``pattern`` met at fs_cold and sf_cold, and the block benches met there; the crossing runs are
-       not run yet (listed in ``signoff/pending``)
+     - ``pattern`` met at fs_cold and sf_cold, and the block benches met there. ``make crossings``
+       ran each block's shortest bench at the four crossings on 2026-12-26, with the core extracted,
+       and every row was met (``doc/crossings.rst``; the worst count was 65 for 64, ``dp16`` at
+       ff and 70 C with 1.62 V)
    * - 7
      - VTH at 0.65 V with C_INT at its low corner drives VINT to 1.21 V, beyond the mirror's output
        compliance at 1.62 V.
      - minor
      - VTH 0.55 to 0.60 V, full-scale swing 0.45 V, mirror output saturated to 1.2 V.
-     - ``dp16`` at ss_cold (64 and 64)
+     - ``dp16`` at ss_cold (64 and 64), and 64 and 64 at the crossing of ss transistors with low
+       passives (``doc/crossings.rst``)
    * - 8
      - Switching the discharge replica's M_SW kicks VWLH by about 60 mV and the count reads about
        0.2 low.
@@ -79,8 +87,8 @@ controller's flops), and those two rows stand in ``signoff/pending``.
      - The systematic count budget summed to 1.61 counts, not 1.5.
      - minor
      - Mirror gain 0.4 % and cells against the replica 0.8 %; the lines sum to 1.46.
-     - count rows, met at tt, ss_cold and ff_hot; dp8 at fs_cold and dp16 at sf_cold open for the
-       simulated controller (``signoff/pending``)
+     - count rows, met at tt, ss_cold and ff_hot in the CI run. With the controller co-simulated,
+       every conversion of ``dp0`` to ``dp16`` counted within one of 4 N at all five corners
    * - 10
      - A function bench of whole conversions takes minutes, and a mismatch bench of whole conversions
        adds thousands of cycles.
@@ -112,5 +120,52 @@ controller's flops), and those two rows stand in ``signoff/pending``.
      - serious
      - DUMP holds its level for net currents from one unit sourced to 17 units sunk.
        DUMP is a diode-connected nFET fed by two unit pMOS sources.
-     - ``dp1`` met at every corner, ``dp8`` and ``dp16`` as row 9; no bench prints the replica's
-       V_DS - V_DSAT at the start of DIS yet, so its saturation there is shown only through the counts
+     - ``dp1`` met at every corner, ``dp8`` and ``dp16`` as row 9; ``make margins`` prints the
+       replica's V_DS - V_DSAT as DIS starts at every corner (``doc/margins.rst``)
+   * - 14
+     - Simulated as 1127 kit transistors, the controller's flops lost their state within one accepted
+       ngspice step at fs_cold and sf_cold, even with a charge tolerance of 1e-17 C and junction areas
+       (dp8 read 48 and dp16 read 57). The controller also made CI take 76 to 85 minutes against the
+       30 aimed at.
+     - serious
+     - The whole-column benches run the synthesised controller netlist in Icarus through d_cosim, and
+       each of its outputs drives a kit output buffer simulated as transistors. A separate power bench
+       keeps the controller as transistors at tt and fails unless its conversion counts 64. Static
+       timing in the flow closes the controller's own timing.
+     - Count rows at every corner: with the controller co-simulated, every conversion of ``dp0`` to
+       ``dp16`` counted within one of 4 N at all five corners (``dp8`` 31 and 32 at fs_cold, ``dp16``
+       63 and 64 at sf_cold). The ``power`` bench counted 64 at tt. Both are still to be shown by CI,
+       and so is the CI time
+   * - 15
+     - When the core's layout key is set, the benches reach into the core by schematic name (Q and QB
+       of each cell, @m device values). The extracted nets are renamed, so the latches start between
+       states and the device probes void every run at every corner.
+     - serious
+     - Every bench writes its weights through the write port and reads no inner node of the core.
+       Device margins come from schematic runs of ``make margins``, and every bench runs once on the
+       extracted netlist before the key lands.
+     - ``make margins`` reads the device margins on the schematics at every corner
+       (``doc/margins.rst``). The benches ran on the extracted core at the four crossings
+       (``doc/crossings.rst``), and CI on the extracted core is still to be shown
+   * - 16
+     - A circuit fault planted in a schematic inside the drawn core changes only the netlist that LVS
+       compares. The benches simulate the unchanged extraction, so such a fault is never caught.
+     - major
+     - Circuit faults are planted outside the core, in wl_buf (its loop bench) and in the mirror's
+       gain (the model). The layout fault goes into ``layout/core.tcl`` and is caught by DRC or LVS.
+       Each patch is checked to change the netlist that its row simulates.
+     - The faults check of ``signoff run``, to be shown by CI. A wrong-polarity boost switch in
+       wl_buf (row ``wlbuf_settle``) and a source contact left out of the core's discharge strings
+       (LVS) are planted; the mirror gain slip comes with the model and stands in ``signoff/pending``
+   * - 17
+     - The controller's transistor power run is a critical path of about 23 minutes, and the
+       configurations ran one after the other, so the remaining benches had to fit in about
+       160 core-minutes. That needs the co-simulated controller to be at least 3.5 times faster than
+       the transistor one.
+     - major
+     - ``dp16`` is timed co-simulated at tt and fs_cold before the rest is converted. The power bench
+       stops at the first DONE and averages from the end of the wake-up wait, which covers the same
+       phases as START to DONE. The configurations run side by side.
+     - CI time of each landing, to be shown by the first CI run with the co-simulated controller. The
+       last CI runs took 76 and 85 minutes with the controller as transistors. Co-simulated, ``dp16``
+       took 93 s at tt and at fs_cold against 23 minutes, and the ``power`` bench took 14.7 minutes

@@ -29,3 +29,15 @@ Fix
 The co-simulated benches run second-order Gear with the default truncation tolerance and without
 bypass (``benches/controller_cosim.inc``). The offset search of the ``mismatch`` bench met the same
 comparator hazard earlier (failure note 'Offset search wrong with a coarse time step').
+
+What remains
+------------
+
+With Gear at the default relative tolerance (1e-3), ``dp1`` and ``testwake`` at ff_hot read 3 on
+their first conversion and 4 on their second (runs of 2026-12-26 on commit caad729). In the ``dp1``
+run the comparator again decided low at the strobe half a cycle before the crossing, with VINT
+about 3 mV above VTH. The same deck read 4 and 4 with ``trtol=1`` and with ``reltol=1e-4``, so the
+count error of 1 there is the simulation's, not the circuit's. ``reltol=1e-4`` doubles the run time
+(``dp16`` at tt 196 s against 89 s, same counts), which the CI budget cannot take for every
+whole-column bench, so the benches keep the default and the count rows carry this error of at most
+one count.

@@ -21,64 +21,48 @@ sets the result.
               integrator: C_INT, HOLD to VTH, MO to VINT / DUMP / ATEST, replica drain REPD <-------+
  VTH ---------> comparator (StrongARM) <-- VINT
  CLK, RST_N, START, PD, TEST, COMP --> firca_ctrl (kit cells) --> COUNT[6:0], DONE, switch controls
+
+ drawn in Magic (the core): 16 bitcells, 2 edge dummies, keeper, bias replica, 15 discharge units, clamp
 ```
 
 ## Results
 
-Every figure below is schematic (junction areas and estimated wire loads on the project's cells,
-estimated junction areas on the controller's kit cells; nothing is drawn or extracted yet, and there
-is no model yet). All come from one run: `signoff run signoff/firca.toml`, as `.ci/run` calls it
-through `make test`, on a clean clone of commit b7f1474, 2026-12-25 (76 minutes on 8 cores). That
-run ended `SIGNOFF FAIL` only because `signoff/pending` still listed five rows that it met. With the
-list brought up to date, `.ci/run` on a fresh clone of commit dd021ba gave the same figures and ended
-`SIGNOFF OPEN` (85 minutes; two other simulations shared the cores for 40 of them). The worst figure is given with its corner; "all" means
-tt, ss_cold, ff_hot, sf_cold and fs_cold.
+The figures below come from single runs of 2026-12-26, one bench at one corner at a time, on
+the uncommitted tree on commit caad729. The count rows at the four corners other than tt were run
+with the core as its schematic, before its layout key was set; every figure at tt, and the
+bitline shift of `signoff/core.toml` at every corner, are on the extracted core. "all" means tt,
+ss_cold, ff_hot, sf_cold and fs_cold.
 
-| row | limit | worst | corners run | status |
-|---|---|---|---|---|
-| count_err_dp0 | at most 2 counts | 0 | all | met |
-| count_err_dp1 | at most 2 counts | 0 | all | met |
-| count_err_dp8 | at most 2 counts | 16 (fs_cold, second conversion); 0 elsewhere | all | open: the simulated timer jumped from 31 to 47 on a falling edge |
-| count_err_dp16 | at most 2 counts | 7 (sf_cold, first conversion); 0 elsewhere | all | open: two timer bits fell on a falling edge |
-| bl_shift | at most 10 mV | 1.89 mV (ff_hot) | all | met |
-| bl_shift_stretch | at most 3 mV | 1.89 mV (ff_hot) | all | met (stretch) |
-| clamp_pm_dp1 | at least 45 deg | 80.4 deg (ff_hot) | all | met |
-| clamp_pm_dp16 | at least 45 deg | 89.5 deg (fs_cold) | all | met |
-| wlbuf_pm | at least 45 deg | 94.2 deg (sf_cold) | all | met |
-| wlbuf_settle | at most 2 mV | 0.58 mV (fs_cold) | all | met |
-| testpad_err | at most 5 % | 1.16 % (ff_hot) | all | met |
-| fs_sigma | sigma at most 2 counts | 0.91 counts | tt, 50 samples | met |
-| power | at most 8 uW | 5.37 uW | tt | met |
-| power_stretch | at most 4 uW | 5.37 uW | tt | missed (stretch) |
-| function_tt | 0 rows | 0 (all 16 rows read right) | tt | met |
-| function_corners | 0 rows | 0 | all | met |
-| wake_after_test | at most 2 counts | 0 | all | met |
-| model_err, model_lin | at most 1 and 2 counts | - | tt | open: the model is not built yet |
-| logic_failures, logic_unknown | 0 | - | - | open: the logic bench is not built yet |
-| flow_violations, setup_slack, hold_slack | 0, at least 0 ns | - | - | open: the flow has not been run yet |
+| row | limit | worst | corners run | view | status |
+|---|---|---|---|---|---|
+| count_err_dp0 | at most 2 counts | 0 | all | extracted core at tt, schematic elsewhere | met |
+| count_err_dp1 | at most 2 counts | 1 (ff_hot, first conversion read 3) | all | as above | met |
+| count_err_dp8 | at most 2 counts | 1 (fs_cold, first conversion read 31) | all | as above | met |
+| count_err_dp16 | at most 2 counts | 1 (fs_cold and sf_cold) | all | as above | met |
+| core_bl_shift | at most 10 mV | 1.89 mV (ff_hot) | all | extracted core | met |
+| power | at most 8 uW | 5.38 uW | tt | extracted core, controller as transistors | met |
+| power_stretch | at most 4 uW | 5.38 uW | tt | as above | missed (stretch) |
+| function_tt | 0 rows | 0 | tt | extracted core | met |
+| model, logic and flow rows | | not built yet | | | open |
 
-Bitline margins V_DS - V_DSAT (same run, least over the corners): M_RD 241 mV (ff_hot), M1 247 mV
-(ss_cold), mirror output 355 mV (fs_cold). Counts at tt: dp0 0 and 0, dp1 4 and 4, dp8 32 and 32,
-dp16 64 and 64. Both open count rows went wrong on a falling clock edge: repeated with the controller's nodes
-saved, one time step moved flops' slaves while their clocks were low, which no part of the circuit
-drives, so they are put down to the simulation of the controller's flops (failure note 'Controller
-flops toggling on both clock edges').
-Open items and their reasons are in `signoff/pending`; the run ends `SIGNOFF OPEN` while any stand.
 
 ## Set-up
 
-The project needs the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, Yosys
-with `read_slang`, Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off command that
-judges every row of the specification (`signoff help` describes it). Two commands cover normal use:
+The project needs the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`), xschem, ngspice with
+d_cosim, Icarus Verilog, Yosys with `read_slang`, Magic, Netgen, KLayout, Python 3 with pytest, and
+`signoff`, the sign-off command that judges every row of the specification (`signoff help`
+describes it). Two commands cover normal use:
 
 ```
-make convert    # netlist everything, run the dp8 bench at tt (two conversions; 16 minutes in the CI run) and print COUNT
-make test       # Python and Icarus tests, then signoff run on every configuration in signoff/ (76 minutes on 8 cores)
+make convert    # build everything, run the dp8 bench at tt (two conversions, about a minute) and print COUNT
+make test       # Python and Icarus tests, then signoff run on every configuration in signoff/
 ```
 
-`make sim BENCH=dp16 CORNER=ss_cold` runs one bench at one corner. Only `SIGNOFF PASS`, the last
-line of `signoff run`, is a sign-off. While rows or parts are still open, the run ends
-`SIGNOFF OPEN`, and `signoff/pending` lists each open item with its reason.
+Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. While rows or parts are still
+open, a run ends `SIGNOFF OPEN`, and `signoff/pending` lists each open item with its reason.
+`make sim BENCH=dp16 CORNER=ss_cold` runs one bench at one corner, and `make sim BENCH=power` runs
+the power bench at tt. `make layout` draws the core, `make margins` writes `doc/margins.rst` and
+`make crossings` writes `doc/crossings.rst`; neither of the last two runs in CI.
 
 ## Ports
 
@@ -112,13 +96,39 @@ With TEST high the keeper is off, the wordlines follow A, the mirror output goes
 discharge replica sinks one unit out of VTH, so a tester reads both currents. COUNT and DONE are 0.
 TEST, PD or RST_N in the middle of a conversion abort it.
 
+## How the benches simulate the column
+
+The core is drawn by `layout/core.tcl` and extracted by Magic with capacitance only. Every bench of
+`signoff/firca.toml` simulates that extraction, with the other blocks as their xschem schematics
+(junction areas and estimated wire loads), so a figure marked "extracted core" below comes from the
+extracted core and schematic blocks around it. No bench reads a node inside the core; the block
+benches write their weights through WWL, WD and WE (`benches/write_rows.inc`).
+
+The controller is represented in two ways. The whole-column benches (dp0, dp1, dp8, dp16, pattern,
+function, testwake) co-simulate the synthesised netlist `build/firca_ctrl.v` in Icarus through
+ngspice's d_cosim, on the kit's functional cell models. An `adc_bridge` at VDD/2 takes each input,
+COMP included, and a `dac_bridge` at the corner's VDD drives each output into one kit
+`sky130_fd_sc_hd__buf_2` simulated as transistors, so every switch line and output pin has a real
+driver and its real load (`scripts/cosim_netlist.py` writes this view). The power bench runs dp16's
+stimulus to the first DONE with the controller as the kit's transistors, with estimated junction
+areas, so the power row counts the logic and its clock, and it fails unless that conversion counts
+64. The controller's timing is left to static timing; the co-simulation does not model gate delays.
+
+COMP changes between clock edges: the comparator decides on each falling edge of CLK while STROBE
+is high, and its output latch holds the decision until the next strobe. The counter and phase
+flops sample COMP on the rising edge of the gated clock, half a cycle after the decision, so COMP
+is steady at every flop input when the clock rises.
+
 ## Files
 
 | folder | content |
 |---|---|
-| `cells/` | leaf cells as xschem schematics (`draw/` types out four of them), `core.spice` and `firca_col.spice` typed out by `levels.py` |
-| `rtl/` | the controller in SystemVerilog; `make` synthesises it to kit cells and writes `build/firca_ctrl.spice` |
+| `cells/` | leaf cells as xschem schematics, `core.spice` and `firca_col.spice` typed out by `levels.py` |
+| `layout/` | `core.tcl`, the Magic script that draws the core, and `plot_core.py`, its picture |
+| `rtl/` | the controller in SystemVerilog; `make` synthesises it to kit cells and writes its transistor and co-simulation views |
 | `benches/` | ngspice decks, one per row bench; `make_decks.py` types out the whole-column decks |
 | `meas/` | measurements run after the decks, with tests in `tests/` |
-| `signoff/` | the sign-off configuration, its copy of the locked limits, and `pending` |
-| `doc/` | the design review and a note on each design failure met |
+| `signoff/` | the sign-off configurations (`firca.toml`, `core.toml`), their copies of the locked limits, and `pending` |
+| `studies/` | configurations run outside CI: margins on the schematics and the crossings |
+| `mk/` | make rules of the layout, the margins and the crossings |
+| `doc/` | the design review, margins, crossings, the core's picture and a note on each design failure met |
