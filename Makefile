@@ -49,19 +49,20 @@ build/firca_ctrl_cosim.vvp: build/firca_ctrl_cosim.v build/firca_ctrl.v
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Cores for each configuration but the column's, which takes the rest
+# Cores for each configuration but the column's. The column takes every core, because the core's
+# configuration is done within four minutes and the column's power bench, its longest run, only
+# starts once the mismatch samples are through.
 SIDE_JOBS ?= 2
 
-# Run the Python and Icarus tests, then sign off every configuration, side by side with the cores
-# split between them, and print each one's report whole
+# Run the Python and Icarus tests, then sign off every configuration side by side, and print each
+# one's report whole
 test: all
 	$(PYTHON) -m pytest -v tests
 	@echo "open items, from signoff/pending:"; cat signoff/pending
 	@mkdir -p build
-	@side=$$(( $(words $(CONFIGS)) - 1 )); rest=$$(( $(JOBS) - $(SIDE_JOBS) * side )); [ $$rest -ge 1 ] || rest=1; \
-	for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  share=$(SIDE_JOBS); [ $$name = firca ] && share=$$rest; \
+	  share=$(SIDE_JOBS); [ $$name = firca ] && share=$(JOBS); \
 	  echo "signoff run $$config -j $$share, report in build/signoff.$$name.log"; \
 	  ( signoff run $$config -j $$share > build/signoff.$$name.log 2>&1; echo $$? > build/signoff.$$name.status ) & \
 	done; wait; \

@@ -12,7 +12,8 @@ transistors. In that run two conversions (``dp8`` at fs_cold, ``dp16`` at sf_col
 because the simulated controller's timer moved on a falling clock edge. Where a row cites the
 co-simulated controller, the figures are those of the single-bench runs of 2026-12-26 in the
 failure note on the controller's flops (section Result of co-simulation), which were made one bench
-at one corner at a time, not by CI.
+at one corner at a time, not by CI. Rows 14 to 17 also cite the CI run of 2026-12-26 on commit
+865e5cf, on the extracted core with the controller co-simulated; its figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +135,9 @@ at one corner at a time, not by CI.
        timing in the flow closes the controller's own timing.
      - Count rows at every corner: with the controller co-simulated, every conversion of ``dp0`` to
        ``dp16`` counted within one of 4 N at all five corners (``dp8`` 31 and 32 at fs_cold, ``dp16``
-       63 and 64 at sf_cold). The ``power`` bench counted 64 at tt. Both are still to be shown by CI,
-       and so is the CI time
+       63 and 64 at sf_cold). In the CI run of 2026-12-26 on commit 865e5cf, on the extracted core,
+       every count row was met at all five corners (worst count error 1) and the ``power`` bench
+       counted 64 at tt
    * - 15
      - When the core's layout key is set, the benches reach into the core by schematic name (Q and QB
        of each cell, @m device values). The extracted nets are renamed, so the latches start between
@@ -146,7 +148,8 @@ at one corner at a time, not by CI.
        extracted netlist before the key lands.
      - ``make margins`` reads the device margins on the schematics at every corner
        (``doc/margins.rst``). The benches ran on the extracted core at the four crossings
-       (``doc/crossings.rst``), and CI on the extracted core is still to be shown
+       (``doc/crossings.rst``) and in the CI run of 2026-12-26 on commit 865e5cf, where every row
+       but the unbuilt model, logic and flow rows was met
    * - 16
      - A circuit fault planted in a schematic inside the drawn core changes only the netlist that LVS
        compares. The benches simulate the unchanged extraction, so such a fault is never caught.
@@ -154,7 +157,7 @@ at one corner at a time, not by CI.
      - Circuit faults are planted outside the core, in wl_buf (its loop bench) and in the mirror's
        gain (the model). The layout fault goes into ``layout/core.tcl`` and is caught by DRC or LVS.
        Each patch is checked to change the netlist that its row simulates.
-     - The faults check of ``signoff run``, to be shown by CI. A wrong-polarity boost switch in
+     - The faults checks of ``signoff run`` caught both in the CI run of 2026-12-26 on commit 865e5cf. A wrong-polarity boost switch in
        wl_buf (row ``wlbuf_settle``) and a source contact left out of the core's discharge strings
        (LVS) are planted; the mirror gain slip comes with the model and stands in ``signoff/pending``
    * - 17
@@ -166,6 +169,7 @@ at one corner at a time, not by CI.
      - ``dp16`` is timed co-simulated at tt and fs_cold before the rest is converted. The power bench
        stops at the first DONE and averages from the end of the wake-up wait, which covers the same
        phases as START to DONE. The configurations run side by side.
-     - CI time of each landing, to be shown by the first CI run with the co-simulated controller. The
-       last CI runs took 76 and 85 minutes with the controller as transistors. Co-simulated, ``dp16``
+     - CI time of each landing: 31 minutes in the CI run of 2026-12-26 on commit 865e5cf, against 76
+       and 85 minutes with the controller as transistors. The ``power`` bench starts only after the
+       mismatch samples and is the last to finish. Co-simulated, ``dp16``
        took 93 s at tt and at fs_cold against 23 minutes, and the ``power`` bench took 14.7 minutes

@@ -132,3 +132,7 @@ machine fully loaded, every conversion of ``dp0``, ``dp1``, ``dp8`` and ``dp16``
 one of 4 N at all five corners, ``dp8`` read 31 and 32 at fs_cold and ``dp16`` 63 and 64 at
 sf_cold. ``dp16`` took 93 s at tt and at fs_cold against 23 minutes with the transistor controller,
 and the ``power`` bench read 64 at tt in 14.7 minutes, the same count as co-simulated ``dp16``.
+
+In the CI run of 2026-12-26 on commit 865e5cf (``.ci/run`` on a clean clone, 8 cores, 31 minutes),
+on the extracted core, every count row was met at all five corners with a worst count error of
+one, and the ``power`` bench counted 64 at tt.

@@ -41,3 +41,9 @@ count error of 1 there is the simulation's, not the circuit's. ``reltol=1e-4`` d
 (``dp16`` at tt 196 s against 89 s, same counts), which the CI budget cannot take for every
 whole-column bench, so the benches keep the default and the count rows carry this error of at most
 one count.
+
+In the CI run of 2026-12-26 on commit 865e5cf, on the extracted core, 7 of the 50 conversions of
+``dp0``, ``dp1``, ``dp8``, ``dp16`` and ``testwake`` read one count off 4 N: one high at fs_cold in
+each of ``dp0``, ``dp1`` and ``testwake``, 65 once at ff_hot, and 31 once and 63 twice at sf_cold.
+These were not repeated at the tighter tolerance, so it is not known which of them are the
+simulation's. Every count row is met with them.

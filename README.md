@@ -27,24 +27,51 @@ sets the result.
 
 ## Results
 
-The figures below come from single runs of 2026-12-26, one bench at one corner at a time, on
-the uncommitted tree on commit caad729. The count rows at the four corners other than tt were run
-with the core as its schematic, before its layout key was set; every figure at tt, and the
-bitline shift of `signoff/core.toml` at every corner, are on the extracted core. "all" means tt,
-ss_cold, ff_hot, sf_cold and fs_cold.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 865e5cf, 2026-12-26,
+with HOME an empty folder, on 8 cores (31 minutes), which ran `signoff run` on
+`signoff/firca.toml` and `signoff/core.toml` side by side. `signoff/core.toml` ended
+`SIGNOFF PASS`, and `signoff/firca.toml` ended `SIGNOFF OPEN` with only the model, logic and flow
+rows open. "Extracted core" means the core's Magic extraction (capacitance only) with every other
+block as its schematic, junction areas and estimated wire loads; signoff prints such a row as "met
+on the schematic", because the blocks around the core are not drawn. "all" means tt, ss_cold,
+ff_hot, sf_cold and fs_cold.
 
-| row | limit | worst | corners run | view | status |
+| row | limit | worst (corner) | corners run | view | status |
 |---|---|---|---|---|---|
-| count_err_dp0 | at most 2 counts | 0 | all | extracted core at tt, schematic elsewhere | met |
-| count_err_dp1 | at most 2 counts | 1 (ff_hot, first conversion read 3) | all | as above | met |
-| count_err_dp8 | at most 2 counts | 1 (fs_cold, first conversion read 31) | all | as above | met |
-| count_err_dp16 | at most 2 counts | 1 (fs_cold and sf_cold) | all | as above | met |
-| core_bl_shift | at most 10 mV | 1.89 mV (ff_hot) | all | extracted core | met |
+| count_err_dp0 | at most 2 counts | 1 (fs_cold, second conversion read 1) | all | extracted core | met |
+| count_err_dp1 | at most 2 counts | 1 (fs_cold, first conversion read 5) | all | extracted core | met |
+| count_err_dp8 | at most 2 counts | 1 (sf_cold, first conversion read 31) | all | extracted core | met |
+| count_err_dp16 | at most 2 counts | 1 (ff_hot 65 and 64, sf_cold 63 and 63) | all | extracted core | met |
+| bl_shift | at most 10 mV | 1.89 mV (ff_hot) | all | extracted core | met |
+| bl_shift_stretch | at most 3 mV | 1.89 mV (ff_hot) | all | extracted core | met (stretch) |
+| core_bl_shift (`signoff/core.toml`) | at most 10 mV | 1.89 mV (ff_hot) | all | extracted core alone | met |
+| clamp_pm_dp1 | at least 45 deg | 81.5 deg (fs_cold) | all | extracted core | met |
+| clamp_pm_dp16 | at least 45 deg | 89.5 deg (fs_cold) | all | extracted core | met |
+| wlbuf_pm | at least 45 deg | 93.7 deg (ff_hot) | all | extracted core | met |
+| wlbuf_settle | at most 2 mV | 0.64 mV (fs_cold) | all | extracted core | met |
+| testpad_err | at most 5 % | 1.19 % (ff_hot) | all | extracted core | met |
+| fs_sigma | sigma at most 2 counts | 1.03 counts | tt, 50 samples | extracted core | met |
 | power | at most 8 uW | 5.38 uW | tt | extracted core, controller as transistors | met |
 | power_stretch | at most 4 uW | 5.38 uW | tt | as above | missed (stretch) |
-| function_tt | 0 rows | 0 | tt | extracted core | met |
-| model, logic and flow rows | | not built yet | | | open |
+| function_tt | 0 rows | 0 (all 16 rows read right) | tt | extracted core | met |
+| function_corners | 0 rows | 0 | all | extracted core | met |
+| wake_after_test | at most 2 counts | 1 (fs_cold, second conversion read 5) | all | extracted core | met |
+| model_err, model_lin | at most 1 and 2 counts | - | tt | - | open: the model is not built yet |
+| logic_failures, logic_unknown | 0 | - | - | - | open: the logic bench is not built yet |
+| flow_violations, setup_slack, hold_slack | 0, at least 0 ns | - | - | - | open: the flow has not been run yet |
 
+The core measures 32.7 um by 152.5 um (4988 um2), with zero DRC errors in the kit's KLayout deck and
+Magic's full rules and an LVS match in the same run; its picture is `doc/core_layout.png`. Both
+planted faults were caught: a wrong-polarity boost switch in wl_buf by `wlbuf_settle`, and a
+source contact left out of the core's discharge strings by LVS.
+
+Counts at tt were 0 and 0, 4 and 4, 32 and 32, 64 and 64, and the power bench's own conversion
+counted 64, the same as co-simulated dp16. The count errors of one are within what the
+co-simulated comparator's simulation allows (failure note 'Co-simulated column counting one low').
+Device margins V_DS - V_DSAT come from `make margins` on the schematics (`doc/margins.rst`: least
+M_RD 241 mV at ff_hot, M1 247 mV at ss_cold, mirror output 355 mV at fs_cold, discharge replica
+206 mV at ff_hot), and the crossings of process, supply and passives from `make crossings`
+(`doc/crossings.rst`, every row met). Open items and their reasons are in `signoff/pending`.
 
 ## Set-up
 
@@ -102,7 +129,10 @@ The core is drawn by `layout/core.tcl` and extracted by Magic with capacitance o
 `signoff/firca.toml` simulates that extraction, with the other blocks as their xschem schematics
 (junction areas and estimated wire loads), so a figure marked "extracted core" below comes from the
 extracted core and schematic blocks around it. No bench reads a node inside the core; the block
-benches write their weights through WWL, WD and WE (`benches/write_rows.inc`).
+benches write their weights through WWL, WD and WE (`benches/write_rows.inc`), and each of their
+analyses starts from the end of that write transient (ngspice's `optran`), because a plain
+operating point leaves the latches between states. signoff notes this for each block bench as an
+operating point that converged only by the transient fallback.
 
 The controller is represented in two ways. The whole-column benches (dp0, dp1, dp8, dp16, pattern,
 function, testwake) co-simulate the synthesised netlist `build/firca_ctrl.v` in Icarus through
