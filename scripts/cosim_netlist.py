@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Write the co-simulated controller: Icarus behind bridges, kit buffers as transistors on its outputs."""
-import argparse
-import json
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from scripts.spice_netlist import LOCAL_PREFIX, POWER, kit_bodies, kit_ports, spice_bus, write_local_cells  # noqa: E402
+from scripts.spice_netlist import (LOCAL_PREFIX, POWER, command_line, kit_bodies, kit_ports, read_design,  # noqa: E402
+                                   spice_bus, write_local_cells)
 
 DRIVER = "sky130_fd_sc_hd__buf_2"
 
@@ -82,22 +81,15 @@ def write(module_name, module, kit_text, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("json")
-    parser.add_argument("top")
-    parser.add_argument("kit_spice")
-    parser.add_argument("-o", "--output", required=True)
+    parser = command_line(__doc__)
     parser.add_argument("--verilog", required=True, help="the Verilog top that Icarus runs")
     args = parser.parse_args(argv)
 
-    print(f"reading {args.json} and {args.kit_spice}")
-    design = json.loads(Path(args.json).read_text())
-    if args.top not in design.get("modules", {}):
-        sys.exit(f"module {args.top} is not in {args.json}")
+    module, kit_text = read_design(args)
     with open(args.output, "w") as out:
-        write(args.top, design["modules"][args.top], Path(args.kit_spice).read_text(), out)
+        write(args.top, module, kit_text, out)
     with open(args.verilog, "w") as out:
-        write_wrapper(args.top, design["modules"][args.top], out)
+        write_wrapper(args.top, module, out)
     print(f"wrote {args.output} and {args.verilog}")
 
 

@@ -166,26 +166,37 @@ def write(module_name, module, ports, out, bodies=None):
     out.write(f".ends {module_name}\n")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def command_line(description):
+    """The arguments that every netlist writer of the controller takes."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("json")
     parser.add_argument("top")
     parser.add_argument("kit_spice")
     parser.add_argument("-o", "--output", required=True)
-    parser.add_argument("--junctions", action="store_true",
-                        help="write the used kit cells under local names with estimated junction areas")
-    args = parser.parse_args(argv)
+    return parser
 
+
+def read_design(args):
+    """The top module of the Yosys JSON netlist, and the kit's SPICE text."""
     print(f"reading {args.json} and {args.kit_spice}")
     design = json.loads(Path(args.json).read_text())
     if args.top not in design.get("modules", {}):
         sys.exit(f"module {args.top} is not in {args.json}")
-    kit_text = Path(args.kit_spice).read_text()
+    return design["modules"][args.top], Path(args.kit_spice).read_text()
+
+
+def main(argv=None):
+    parser = command_line(__doc__)
+    parser.add_argument("--junctions", action="store_true",
+                        help="write the used kit cells under local names with estimated junction areas")
+    args = parser.parse_args(argv)
+
+    module, kit_text = read_design(args)
     ports = kit_ports(kit_text)
     if not ports:
         sys.exit(f"no subcircuit found in {args.kit_spice}")
     with open(args.output, "w") as out:
-        write(args.top, design["modules"][args.top], ports, out, kit_bodies(kit_text) if args.junctions else None)
+        write(args.top, module, ports, out, kit_bodies(kit_text) if args.junctions else None)
     print(f"wrote {args.output}")
 
 
