@@ -21,20 +21,11 @@ crossings: crossing-runs
 
 crossing-runs: $(CROSSING_LOGS)
 
-# Run one bench at one crossing in its own folder. The recipe goes on when the bench fails,
-# because the table reads the failure from the log's exit line.
+# Run one bench at one crossing in its own folder
 build/crossings/%.log: crossing-force | all
-	@mkdir -p $(@D)
 	@bench=$(word 1,$(subst ., ,$*)); crossing=$(word 2,$(subst ., ,$*)); \
-	command="signoff sim $(CROSSING_CONFIG) $$bench --corner $$crossing"; \
-	case " $(CROSSING_SCHEMATIC) " in *" $$bench "*) command="$$command --schematic";; esac; \
-	command="$$command --out build/signoff/crossings.$$bench.$$crossing"; \
-	tree="commit $$(git rev-parse --short HEAD)"; \
-	test -z "$$(git status --porcelain)" || tree="uncommitted tree of $$(date -u +%F) on $$tree"; \
-	{ echo "command: $$command"; echo "date: $$(date -u '+%F %H:%M UTC')"; echo "tree: $$tree"; } > $@.part; \
-	echo "$$command"; \
-	$$command >> $@.part 2>&1; status=$$?; \
-	echo "exit: $$status" >> $@.part; mv $@.part $@; \
-	tail -n 4 $@
+	schematic=; case " $(CROSSING_SCHEMATIC) " in *" $$bench "*) schematic=--schematic;; esac; \
+	scripts/study_run.sh $@ signoff sim $(CROSSING_CONFIG) $$bench --corner $$crossing $$schematic \
+	  --out build/signoff/crossings.$$bench.$$crossing
 
 crossing-force:

@@ -14,18 +14,10 @@ margins: margin-runs
 
 margin-runs: $(MARGIN_LOGS)
 
-# Run one bench at one corner on the schematics in its own folder. The recipe goes on when the
-# bench fails, because the table reads the failure from the log's exit line.
+# Run one bench at one corner on the schematics in its own folder
 build/margins/%.log: margin-force | netlists
-	@mkdir -p $(@D)
 	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
-	command="signoff sim $(MARGIN_CONFIG) $$bench --corner $$corner --schematic --out build/signoff/margins.$$bench.$$corner"; \
-	tree="commit $$(git rev-parse --short HEAD)"; \
-	test -z "$$(git status --porcelain)" || tree="uncommitted tree of $$(date -u +%F) on $$tree"; \
-	{ echo "command: $$command"; echo "date: $$(date -u '+%F %H:%M UTC')"; echo "tree: $$tree"; } > $@.part; \
-	echo "$$command"; \
-	$$command >> $@.part 2>&1; status=$$?; \
-	echo "exit: $$status" >> $@.part; mv $@.part $@; \
-	tail -n 3 $@
+	scripts/study_run.sh $@ signoff sim $(MARGIN_CONFIG) $$bench --corner $$corner --schematic \
+	  --out build/signoff/margins.$$bench.$$corner
 
 margin-force:

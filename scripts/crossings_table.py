@@ -2,15 +2,15 @@
 """Crossings table."""
 import argparse
 import csv
-import re
 import shlex
 import sys
 import tomllib
 from pathlib import Path
 
-ROW_LINE = re.compile(r"^row (\w+), ([^:]+):")
-SUMMARY_LINE = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
-HEADER_KEYS = ("command", "date", "tree", "exit")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from scripts.run_log import RunLogError, read_log  # noqa: E402
+
 COVERS = {
     "bitline": "array and clamp, bitline shift",
     "margins_bitline": "headroom of the read device, M1 and the mirror output cascode",
@@ -24,38 +24,8 @@ COVERS = {
 }
 
 
-class CrossingError(Exception):
+class CrossingError(RunLogError):
     pass
-
-
-def read_log(path):
-    """Header fields, signoff's verdict on each row and the printed figures of one run's log."""
-    if not path.is_file():
-        raise CrossingError(f"{path} does not exist")
-    header, verdicts, figures = {}, {}, {}
-    for line in path.read_text().splitlines():
-        key, _, value = line.partition(": ")
-        if key in HEADER_KEYS and key not in header:
-            header[key] = value.strip()
-            continue
-        row = ROW_LINE.match(line)
-        if row:
-            verdicts[row.group(1)] = row.group(2).strip()
-            continue
-        summary = SUMMARY_LINE.match(line)
-        if summary:
-            for pair in summary.group(3).split(", "):
-                name, _, number = pair.partition("=")
-                try:
-                    figures[(summary.group(1), summary.group(2), name)] = float(number)
-                except ValueError:
-                    raise CrossingError(f"{path}: figure {name} reads {number!r}") from None
-    missing = [key for key in HEADER_KEYS if key not in header]
-    if missing:
-        raise CrossingError(f"{path} has no {', '.join(missing)} line")
-    if not re.fullmatch(r"-?\d+", header["exit"]):
-        raise CrossingError(f"{path}: exit status reads {header['exit']!r}")
-    return header, verdicts, figures
 
 
 def out_folder(command):
@@ -249,7 +219,7 @@ def main(argv=None):
             raise CrossingError("no bench or no crossing given")
         extra = parse_extra(args.figures.split())
         results, figure_rows, runs, failures = collect(config, args.logs, benches, crossings, extra)
-    except (CrossingError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (RunLogError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         sys.exit(f"crossings table failed: {error}")
 
     # list the benches of the configuration that were left out

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Headroom margins table."""
 import argparse
-import re
 import sys
 from pathlib import Path
 
-SUMMARY_LINE = re.compile(r"^(\w+) (\w+): (\w+=.*)$")
-HEADER_KEYS = ("command", "date", "tree", "exit")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from scripts.run_log import RunLogError, read_log  # noqa: E402
+
 DEVICES = {
     "margin_rd_mv": ("margins_bitline", "M_RD, read device of row 0"),
     "margin_m1_mv": ("margins_bitline", "M1, clamp common-gate device"),
@@ -15,34 +16,10 @@ DEVICES = {
 }
 
 
-class MarginError(Exception):
-    pass
-
-
-def read_log(path, bench, corner):
-    """Header fields and the printed figures of one run's log."""
-    if not path.is_file():
-        raise MarginError(f"{path} does not exist")
-    header, figures = {}, {}
-    for line in path.read_text().splitlines():
-        key, _, value = line.partition(": ")
-        if key in HEADER_KEYS and key not in header:
-            header[key] = value.strip()
-            continue
-        summary = SUMMARY_LINE.match(line)
-        if summary and summary.group(1) == bench and summary.group(2) == corner:
-            for pair in summary.group(3).split(", "):
-                name, _, number = pair.partition("=")
-                try:
-                    figures[name] = float(number)
-                except ValueError:
-                    raise MarginError(f"{path}: figure {name} reads {number!r}") from None
-    missing = [key for key in HEADER_KEYS if key not in header]
-    if missing:
-        raise MarginError(f"{path} has no {', '.join(missing)} line")
-    if not re.fullmatch(r"-?\d+", header["exit"]):
-        raise MarginError(f"{path}: exit status reads {header['exit']!r}")
-    return header, figures
+def read_figures(path, bench, corner):
+    """Header fields and the figures that one run printed for its own bench and corner."""
+    header, _, figures = read_log(path)
+    return header, {name: value for (owner, where, name), value in figures.items() if (owner, where) == (bench, corner)}
 
 
 def collect(folder, benches, corners):
@@ -51,7 +28,7 @@ def collect(folder, benches, corners):
     for bench in benches:
         for corner in corners:
             print(f"reading {bench} at {corner}")
-            header, figures = read_log(Path(folder) / f"{bench}.{corner}.log", bench, corner)
+            header, figures = read_figures(Path(folder) / f"{bench}.{corner}.log", bench, corner)
             runs.append((bench, corner, header))
             if header["exit"] != "0":
                 problems.append(f"{bench} at {corner} exited with {header['exit']}")
@@ -138,7 +115,7 @@ def main(argv=None):
     corners = args.corners.split()
     try:
         values, runs, problems = collect(args.logs, args.benches.split(), corners)
-    except MarginError as error:
+    except RunLogError as error:
         sys.exit(f"margins table failed: {error}")
     Path(args.output).write_text(render(values, runs, corners, problems))
     print(f"wrote {args.output}")
