@@ -386,14 +386,20 @@ set x [device nfet ndiff ndc [expr {$x + 1.0}] 3.0 1.0 VSS VB S3]
 set x [device nfet ndiff ndc [expr {$x + 1.0}] 1.0 1.0 VSS VB VB]
 set x [device nfet ndiff ndc [expr {$x + 1.0}] 0.42 1.0 VSS PD G1]
 
+# Draw a tap of two contacts at xt with its li strap, and note its pin
+proc clamp_tap {diff contact net xt} {
+    global ydev pins
+    r $diff $xt $ydev [expr {$xt + 0.41}] [expr {$ydev + 1.0}]
+    foreach yy {0.25 0.59} {
+        r $contact [expr {$xt + 0.12}] [expr {$ydev + $yy - 0.085}] [expr {$xt + 0.29}] [expr {$ydev + $yy + 0.085}]
+    }
+    r li [expr {$xt + 0.12}] [expr {$ydev - 0.9}] [expr {$xt + 0.29}] [expr {$ydev + 0.92}]
+    lappend pins [list [expr {$xt + 0.205}] $net $ydev]
+}
+
 # substrate tap of the clamp
 set xt [expr {$x + 1.0}]
-r psd $xt $ydev [expr {$xt + 0.41}] [expr {$ydev + 1.0}]
-foreach yy {0.25 0.59} {
-    r psc [expr {$xt + 0.12}] [expr {$ydev + $yy - 0.085}] [expr {$xt + 0.29}] [expr {$ydev + $yy + 0.085}]
-}
-r li [expr {$xt + 0.12}] [expr {$ydev - 0.9}] [expr {$xt + 0.29}] [expr {$ydev + 0.92}]
-lappend pins [list [expr {$xt + 0.205}] VSS $ydev]
+clamp_tap psd psc VSS $xt
 
 # p-channel devices and their n-well tap
 set xw [expr {$xt + 1.6}]
@@ -401,12 +407,7 @@ set x [device pfet pdiff pdc $xw 0.42 1.0 VDD PD LS]
 set x [device pfetlvt pdiff pdc [expr {$x + 1.0}] 1.0 4.0 LS VBP G1]
 set x [device pfetlvt pdiff pdc [expr {$x + 1.0}] 1.0 4.0 LS VBP VB]
 set xt [expr {$x + 0.8}]
-r nsd $xt $ydev [expr {$xt + 0.41}] [expr {$ydev + 1.0}]
-foreach yy {0.25 0.59} {
-    r nsc [expr {$xt + 0.12}] [expr {$ydev + $yy - 0.085}] [expr {$xt + 0.29}] [expr {$ydev + $yy + 0.085}]
-}
-r li [expr {$xt + 0.12}] [expr {$ydev - 0.9}] [expr {$xt + 0.29}] [expr {$ydev + 0.92}]
-lappend pins [list [expr {$xt + 0.205}] VDD $ydev]
+clamp_tap nsd nsc VDD $xt
 r nwell [expr {$xw - 0.4}] [expr {$ydev - 1.3}] [expr {$xt + 0.6}] [expr {$ydev + 1.6}]
 set xright [expr {$xt + 1.2}]
 
