@@ -1,55 +1,7 @@
 # FIRCA core layout
 
-# Write the GDS that CORE_GDS names, by default build/layout/core.gds
-if {[info exists ::env(CORE_GDS)]} {set gds_out $::env(CORE_GDS)} else {set gds_out build/layout/core.gds}
-drc off
-snap internal
-cellname rename (UNNAMED) core_draw
-
-# Paint one rectangle, in microns
-proc r {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Contact cuts and their landing pads: licon (dir v or h for the li extension), mcon, via1, via2, via3
-proc licon {type x y {dir v}} {
-    if {$dir eq "v"} {
-        r li [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
-    } else {
-        r li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    }
-    r $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-proc mcon {x y} {
-    r li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    r m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
-    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-proc via1 {x y} {
-    r m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    r m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-proc via2 {x y} {
-    r m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
-    r m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    r m3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    r m4 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# Label a port on the metal under a small box
-set port_index 0
-proc pin {name layer x1 y1 x2 y2} {
-    global port_index
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make [incr port_index]
-}
+source [file join [file dirname [info script]] draw.tcl]
+begin_block core
 
 # Row pitch, and the heights and x positions of the row features
 #   y: VSS rail 0-0.3, m1 lane 0.44-0.73, WWL poly 0.45-0.6, n strips 0.95-1.37,
@@ -119,31 +71,6 @@ for {set s 0} {$s < 4} {incr s} {
 }
 set unit_nets(biasrep) {VWL VDD VWL VSS}
 set unit_nets(keeper) {RBL KEEP VWLH VSS}
-
-# Draw one device with a vertical gate, source contacts on the left and drain contacts on the right,
-# and return the x of source, gate and drain, the gate edges and the diffusion's right edge
-proc mos {fet diff cont x0 y0 w l} {
-    set sd 0.35
-    set x1 [expr {$x0 + 2 * $sd + $l}]
-    set y1 [expr {$y0 + $w}]
-    r $diff $x0 $y0 $x1 $y1
-    set xg0 [expr {$x0 + $sd}]
-    set xg1 [expr {$xg0 + $l}]
-    r poly $xg0 [expr {$y0 - 0.13}] $xg1 [expr {$y1 + 0.13}]
-    r $fet $xg0 $y0 $xg1 $y1
-    set xsrc [expr {$x0 + 0.145}]
-    set xdrn [expr {$x1 - 0.145}]
-    set count [expr {int(($w - 0.12 - 0.17) / 0.34) + 1}]
-    set span [expr {($count - 1) * 0.34}]
-    set yc0 [expr {$y0 + ($w - $span) / 2.0}]
-    foreach x [list $xsrc $xdrn] {
-        for {set i 0} {$i < $count} {incr i} {
-            set y [expr {$yc0 + 0.34 * $i}]
-            r $cont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        }
-    }
-    return [list $xsrc [expr {($xg0 + $xg1) / 2.0}] $xdrn $xg0 $xg1 $x1]
-}
 
 # Storage cell of one row, 6T on two strips with the cross-coupled gates between them
 proc storage {y wwl_net} {
@@ -453,11 +380,4 @@ set xv [expr {$xm + 6.0}]
 r m3 [expr {$xv - 0.4}] [expr {$busy(VSS) - 0.35}] [expr {$xv + 0.4}] [expr {$ym + 0.5}]
 via2 $xv $busy(VSS)
 
-# Flatten into the cell that is checked, and write its GDS
-select top cell
-flatten core
-load core
-file mkdir [file dirname $gds_out]
-gds write $gds_out
-puts "wrote $gds_out"
-quit -noprompt
+end_block core

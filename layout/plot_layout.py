@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Core layout picture."""
+"""Picture of a drawn block's layout."""
 import sys
 from pathlib import Path
 
@@ -26,8 +26,9 @@ def main(gds, png, width=1600):
     view.max_hier()
     layout = view.cellview(0).layout()
 
-    # turn the column on its side, so that the picture is wide
-    layout.top_cell().transform(db.Trans(db.Trans.R90))
+    # turn a tall block on its side, so that the picture is wide
+    if layout.top_cell().dbbox().height() > layout.top_cell().dbbox().width():
+        layout.top_cell().transform(db.Trans(db.Trans.R90))
     for (layer, datatype), name, colour, pattern in LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
@@ -48,5 +49,5 @@ def main(gds, png, width=1600):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_core.py CORE.gds OUT.png")
+        sys.exit("usage: plot_layout.py BLOCK.gds OUT.png")
     main(Path(sys.argv[1]), Path(sys.argv[2]))

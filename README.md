@@ -181,7 +181,7 @@ against what its comparator saw, and runs the reset test on the RTL and on the s
 | folder | content |
 |---|---|
 | `cells/` | leaf cells as xschem schematics, `core.spice` and `firca_col.spice` typed out by `levels.py` |
-| `layout/` | `core.tcl`, the Magic script that draws the core, and `plot_core.py`, its picture |
+| `layout/` | `draw.tcl`, the drawing procedures that every block script sources, `core.tcl` and the other block scripts, and `plot_layout.py`, which draws a block's picture |
 | `rtl/` | the controller in SystemVerilog; `make` synthesises it to kit cells and writes its transistor and co-simulation views |
 | `benches/` | ngspice decks, one per row bench, and the logic testbenches; `make_decks.py` types out the whole-column decks |
 | `meas/` | measurements run after the decks, with tests in `tests/` |

@@ -170,7 +170,7 @@ rules, and an LVS match against its schematic. The other blocks are not drawn ye
 
 ![Core layout](core_layout.png)
 
-The picture is drawn by `layout/plot_core.py` from the GDS that `make layout` writes.
+The picture is drawn by `layout/plot_layout.py` from the GDS that `make layout` writes.
 
 ## The model
 
