@@ -109,7 +109,7 @@ def writes(pattern):
 
 def saves(table_name):
     nodes = "v(vdd) v(done) " + " ".join(f"v(count{bit})" for bit in range(7)) + " v(start) i(vvdd)"
-    inner = "v(xcol.xana.vint) v(xcol.rbl) v(xcol.vwlh) v(xcol.en_rwl)"
+    inner = "v(xcol.xana.vint) v(vth) v(clk) v(xcol.s_rv) v(xcol.rbl) v(xcol.vwlh) v(xcol.en_rwl)"
     return [".tran 10n {tstop} 0 20n uic", "", f".save {nodes}", f".save {inner}", "",
             ".control", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {table_name} {nodes} {inner}", ".endc"]

@@ -8,9 +8,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.loop import phase_margin  # noqa: E402
+from meas.loop import complex_column, phase_margin  # noqa: E402
 from meas.waveform import MeasurementError, column, read_table  # noqa: E402
-from meas.wlbuf import complex_column  # noqa: E402
 
 ROWS = (1, 16)
 KEEPER = ("off", "on")

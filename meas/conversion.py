@@ -11,6 +11,8 @@ from meas.waveform import MeasurementError, average, column, crossings, read_tab
 
 BITS = 7
 SETTLE = 100e-9
+BLANKED = 4
+FULL_SCALE = 2 ** BITS - 1
 OUTPUTS_READ = [f"v(count{bit})" for bit in range(BITS)] + ["v(done)"]
 
 
@@ -29,6 +31,35 @@ def conversions(table, vdd):
     """Each conversion as (time of DONE rising, COUNT just after)."""
     done = crossings(table["time"], column(table, "v(done)"), 0.5 * vdd)
     return [(edge, read_count(table, edge + SETTLE, vdd)) for edge in done]
+
+
+def unrounded_counts(table, vdd, done_edges):
+    """Each conversion's count before rounding: the time from the clock edge that starts DIS to
+    VINT falling through VTH, in clock cycles, less the blanked cycles."""
+    time = table["time"]
+    clock = crossings(time, column(table, "v(clk)"), 0.5 * vdd)
+    discharge = crossings(time, column(table, "v(xcol.s_rv)"), 0.5 * vdd)
+    above = [vint - vth for vint, vth in zip(column(table, "v(xcol.xana.vint)"), column(table, "v(vth)"))]
+    falls = crossings(time, above, 0.0, rising=False)
+    values = []
+    for done in done_edges:
+        begins = [t for t in discharge if t < done]
+        if not begins:
+            raise MeasurementError(f"no discharge phase before DONE at {done * 1e6:.3f} us")
+        edges = [t for t in clock if t <= begins[-1]]
+        if len(edges) < 2:
+            raise MeasurementError(f"no clock edge before the discharge at {begins[-1] * 1e6:.3f} us")
+        period = edges[-1] - edges[-2]
+        ends = [t for t in falls if begins[-1] < t < done + period]
+        if not ends:
+            raise MeasurementError(f"VINT never fell through VTH in the discharge ending {done * 1e6:.3f} us")
+        values.append((ends[0] - edges[-1]) / period - BLANKED)
+    return values
+
+
+def rounding_misses(counts, unrounded):
+    """Conversions whose COUNT is not their unrounded count rounded, within the counter's range."""
+    return sum(count != min(max(round(value), 0), FULL_SCALE) for count, value in zip(counts, unrounded))
 
 
 def count_error(counts, expected):
@@ -58,6 +89,10 @@ def measure(table, rows, runs=2):
     figures = {f"count{index + 1}": count for index, count in enumerate(counts)}
     figures["count"] = counts[-1]
     figures["count_err"] = count_error(counts, 4 * rows)
+    unrounded = unrounded_counts(table, vdd, [edge for edge, _ in done])
+    figures.update({f"unrounded{index + 1}": value for index, value in enumerate(unrounded)})
+    figures["unrounded_err"] = max(abs(value - 4 * rows) for value in unrounded)
+    figures["rounding_misses"] = rounding_misses(counts, unrounded)
     starts = crossings(table["time"], column(table, "v(start)"), 0.5 * vdd)
     if len(starts) != runs:
         raise MeasurementError(f"{len(starts)} START pulses, {runs} expected")

@@ -45,15 +45,18 @@ def phase_margin(freqs, gains):
     raise MeasurementError("the loop gain never falls through one")
 
 
+def complex_column(table, name):
+    """A complex vector from its re(NAME) and im(NAME) columns."""
+    return [complex(real, imag) for real, imag in zip(column(table, f"re({name})"), column(table, f"im({name})"))]
+
+
 def loop_gain(table, injected, returned):
     """T = -returned / injected at each frequency, from real and imaginary columns."""
     freqs = column(table, "frequency") if "frequency" in table else table["time"]
     gains = []
-    for index in range(len(freqs)):
-        source = complex(column(table, f"re({injected})")[index], column(table, f"im({injected})")[index])
-        back = complex(column(table, f"re({returned})")[index], column(table, f"im({returned})")[index])
+    for freq, source, back in zip(freqs, complex_column(table, injected), complex_column(table, returned)):
         if source == 0:
-            raise MeasurementError(f"the injected signal {injected} is zero at {freqs[index]:.3g} Hz")
+            raise MeasurementError(f"the injected signal {injected} is zero at {freq:.3g} Hz")
         gains.append(-back / source)
     return freqs, gains
 

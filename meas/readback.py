@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.conversion import conversions  # noqa: E402
+from meas.conversion import conversions, rounding_misses, unrounded_counts  # noqa: E402
 from meas.waveform import MeasurementError, column, read_table  # noqa: E402
 
 
@@ -26,9 +26,14 @@ def measure(table, pattern, reads):
     vdd = max(column(table, "v(vdd)"))
     if vdd < 1.0:
         raise MeasurementError(f"the supply only reached {vdd:.3f} V")
-    counts = [count for _, count in conversions(table, vdd)]
+    done = conversions(table, vdd)
+    counts = [count for _, count in done]
     figures = {f"row{row}_count": count for row, count in zip(reads, counts)}
     figures["readback_errors"] = readback_errors(counts, pattern, reads)
+    unrounded = unrounded_counts(table, vdd, [edge for edge, _ in done])
+    figures.update({f"row{row}_unrounded": value for row, value in zip(reads, unrounded)})
+    figures["unrounded_err"] = max(abs(value - 4 * int(pattern[row])) for value, row in zip(unrounded, reads))
+    figures["rounding_misses"] = rounding_misses(counts, unrounded)
     return figures
 
 
@@ -50,7 +55,7 @@ def main(argv=None):
     except MeasurementError as error:
         sys.exit(f"read-back measurement failed: {error}")
     for name, value in figures.items():
-        print(f"{name} = {value}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.conversion import OUTPUTS_READ, conversions, count_error  # noqa: E402
+from meas.conversion import OUTPUTS_READ, conversions, count_error, rounding_misses, unrounded_counts  # noqa: E402
 from meas.waveform import MeasurementError, average, column, crossings, read_table  # noqa: E402
 
 ROWS = 16
@@ -52,10 +52,13 @@ def measure(table, rows=ROWS):
     if len(done) != 1:
         raise MeasurementError(f"{len(done)} conversions finished after TEST, 1 expected")
     count = done[0][1]
+    unrounded = unrounded_counts(table, vdd, [done[0][0]])[0]
     return {"i_atest_ua": i_atest * 1e6, "i_vth_na": i_vth * 1e9,
             "pad_err_pct": 100 * abs(i_atest / (rows * i_vth) - 1),
             "outputs_high": outputs_high(table, start, stop, vdd),
-            "count": count, "count_err": count_error([count], 4 * rows)}
+            "count": count, "count_err": count_error([count], 4 * rows),
+            "unrounded": unrounded, "unrounded_err": abs(unrounded - 4 * rows),
+            "rounding_misses": rounding_misses([count], [unrounded])}
 
 
 def main(argv=None):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.loop import phase_margin  # noqa: E402
+from meas.loop import complex_column, phase_margin  # noqa: E402
 from meas.waveform import MeasurementError, average, column, crossings, read_table, sample  # noqa: E402
 
 PRE = 1e-6
@@ -27,10 +27,6 @@ def double_injection(tv, ti):
     if denominator == 0:
         raise MeasurementError("the injection ratios give no loop gain, because Tv + Ti = -2")
     return (tv * ti - 1) / denominator
-
-
-def complex_column(table, name):
-    return [complex(real, imag) for real, imag in zip(column(table, f"re({name})"), column(table, f"im({name})"))]
 
 
 def loop_gain(voltage_run, current_run):

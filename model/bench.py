@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import model  # noqa: E402
-from meas.conversion import conversions  # noqa: E402
+from meas.conversion import conversions, rounding_misses, unrounded_counts  # noqa: E402
 from meas.waveform import MeasurementError, read_table  # noqa: E402
 
 BENCHES = ROOT / "benches"
@@ -164,6 +164,11 @@ def main(argv=None):
         transistors = {n: count for n, (_, count) in zip(CONVERTED, done)}
         for n, count in transistors.items():
             print(f"column_n{n} = {count}")
+        unrounded = unrounded_counts(table, vdd, [edge for edge, _ in done])
+        for n, value in zip(CONVERTED, unrounded):
+            print(f"column_n{n}_unrounded = {value:.6g}")
+        print(f"unrounded_err = {max(abs(value - 4 * n) for n, value in zip(CONVERTED, unrounded)):.6g}")
+        print(f"rounding_misses = {rounding_misses(list(transistors.values()), unrounded)}")
         err, lin = model.errors(counts, transistors)
         print(f"err_max = {err}")
     print(f"lin_err_max = {lin}")

@@ -9,16 +9,28 @@ from meas.waveform import MeasurementError, average, crossings, read_table
 
 VDD = 1.8
 STEP = 10e-9
+PERIOD = 500e-9
+VTH = 0.6
+ONE_COUNT = 6.6e-3
 
 
 def conversion_table(path, done_events, starts, current=lambda t: 2e-6, stop=None, mid_bit=None,
-                     enables=()):
-    """Write a wrdata-style table: START pulses, DONE rising with COUNT at each event, and the
-    wordline enable high over each (rise, fall) window."""
+                     enables=(), unrounded=None, drop=None):
+    """Write a wrdata-style table: START pulses, DONE rising with COUNT at each event, the wordline
+    enable high over each (rise, fall) window, a 2 MHz clock, and a discharge phase before each DONE
+    in which VINT falls through VTH at its unrounded count (by default the count itself, or less
+    where the phase would not fit after the event before)."""
     stop = stop or max([t for t, _ in done_events] + starts) + 2e-6
-    names = ["time", "v(vdd)", "v(done)"] + [f"v(count{bit})" for bit in range(7)] + ["v(start)", "i(vvdd)",
-                                                                                   "v(xcol.en_rwl)"]
-    lines = [" ".join(names)]
+    room = [math.floor((edge - before) / PERIOD + 1e-6) - 8 for before, (edge, _) in zip([0] + [e for e, _ in done_events], done_events)]
+    unrounded = unrounded or [min(count, space) for (_, count), space in zip(done_events, room)]
+    phases = []
+    for (edge, _), value in zip(done_events, unrounded):
+        begin = edge - PERIOD * math.ceil(value + 5)
+        phases.append((begin, edge, begin + PERIOD * (value + 4)))
+    names = ["time", "v(vdd)", "v(done)"] + [f"v(count{bit})" for bit in range(7)] + [
+        "v(start)", "i(vvdd)", "v(xcol.en_rwl)", "v(clk)", "v(vth)", "v(xcol.s_rv)", "v(xcol.xana.vint)"]
+    keep = [index for index, name in enumerate(names) if name != drop]
+    lines = [" ".join(names[index] for index in keep)]
     steps = int(stop / STEP)
     for index in range(steps + 1):
         t = index * STEP
@@ -33,8 +45,13 @@ def conversion_table(path, done_events, starts, current=lambda t: 2e-6, stop=Non
             bits[mid_bit] = VDD / 2
         start = VDD if any(s <= t < s + 500e-9 for s in starts) else 0.0
         enable = VDD if any(rise <= t < fall for rise, fall in enables) else 0.0
-        row = [t, VDD, done] + bits + [start, -current(t), enable]
-        lines.append(" ".join(f"{value:.9e}" for value in row))
+        clock = VDD if (t + STEP / 2) % PERIOD < PERIOD / 2 else 0.0
+        discharge, vint = 0.0, VTH + 0.1
+        for begin, end, cross in phases:
+            if begin <= t < end:
+                discharge, vint = VDD, VTH + ONE_COUNT * (cross - t) / PERIOD
+        row = [t, VDD, done] + bits + [start, -current(t), enable, clock, VTH, discharge, vint]
+        lines.append(" ".join(f"{row[index]:.9e}" for index in keep))
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -104,6 +121,48 @@ def test_power_needs_the_exact_count(tmp_path):
 def test_power_needs_one_wordline_enable(tmp_path, enables):
     with pytest.raises(MeasurementError, match="wordline enables"):
         conversion.measure_power(power_table(tmp_path, enables=enables), rows=16)
+
+
+def test_unrounded_counts(tmp_path):
+    table = read_table(conversion_table(tmp_path / "c.txt", [(20e-6, 4), (40e-6, 4)], [5e-6, 25e-6],
+                                        unrounded=[4.3, 3.8]))
+    figures = conversion.measure(table, rows=1)
+    assert figures["unrounded1"] == pytest.approx(4.3, abs=0.02)
+    assert figures["unrounded2"] == pytest.approx(3.8, abs=0.02)
+    assert figures["unrounded_err"] == pytest.approx(0.3, abs=0.02)
+    assert figures["rounding_misses"] == 0
+
+
+@pytest.mark.parametrize("unrounded", [(63.2, 64.6), (64.6, 63.2)])
+def test_unrounded_worst_in_either_order(tmp_path, unrounded):
+    table = read_table(conversion_table(tmp_path / "c.txt", [(50e-6, 63), (100e-6, 65)], [5e-6, 55e-6],
+                                        unrounded=list(unrounded)))
+    assert conversion.measure(table, rows=16)["unrounded_err"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_count_off_its_rounded_crossing_is_a_miss(tmp_path):
+    table = read_table(conversion_table(tmp_path / "c.txt", [(20e-6, 5), (40e-6, 4)], [5e-6, 25e-6],
+                                        unrounded=[4.3, 4.3]))
+    assert conversion.measure(table, rows=1)["rounding_misses"] == 1
+
+
+def test_count_below_the_blanking_rounds_to_zero():
+    assert conversion.rounding_misses([0, 0, 127], [-0.8, 0.4, 130.2]) == 0
+    assert conversion.rounding_misses([0], [0.6]) == 1
+
+
+@pytest.mark.parametrize("vector", ["v(clk)", "v(vth)", "v(xcol.s_rv)", "v(xcol.xana.vint)"])
+def test_unrounded_needs_its_vectors(tmp_path, vector):
+    table = read_table(conversion_table(tmp_path / "c.txt", [(20e-6, 4), (40e-6, 4)], [5e-6, 25e-6], drop=vector))
+    with pytest.raises(MeasurementError, match="no vector"):
+        conversion.measure(table, rows=1)
+
+
+def test_unrounded_needs_a_crossing(tmp_path):
+    table = read_table(conversion_table(tmp_path / "c.txt", [(20e-6, 4), (40e-6, 4)], [5e-6, 25e-6]))
+    table["v(xcol.xana.vint)"] = [VTH + 0.1] * len(table["time"])
+    with pytest.raises(MeasurementError, match="never fell through VTH"):
+        conversion.measure(table, rows=1)
 
 
 def test_power_cli_fails_on_a_wrong_count(tmp_path):
@@ -181,6 +240,17 @@ def test_readback_counts_each_wrong_row(tmp_path):
     # Written 1, 0, 1, 0: the third reads 0 and the fourth 1
     assert readback.measure(table, "1010", [0, 1, 2, 3])["readback_errors"] == 2
     assert readback.measure(table, "1001", [0, 1, 2, 3])["readback_errors"] == 0
+
+
+def test_readback_unrounded_against_each_weight(tmp_path):
+    events = [(10e-6, 4), (20e-6, 0), (30e-6, 4)]
+    table = read_table(conversion_table(tmp_path / "r.txt", events, [2e-6, 15e-6, 25e-6],
+                                        unrounded=[3.7, 0.2, 4.1]))
+    figures = readback.measure(table, "101", [0, 1, 2])
+    assert figures["row0_unrounded"] == pytest.approx(3.7, abs=0.02)
+    assert figures["row1_unrounded"] == pytest.approx(0.2, abs=0.02)
+    assert figures["unrounded_err"] == pytest.approx(0.3, abs=0.02)
+    assert figures["rounding_misses"] == 0
 
 
 def test_readback_needs_every_read(tmp_path):

@@ -5,11 +5,20 @@ from meas import testmode
 from meas.waveform import MeasurementError
 
 VDD = 1.8
+PERIOD = 500e-9
+VTH = 0.6
 
 
-def table_of(pad=1.6e-6, vth=-100e-9, count=64, done_at=60e-6, glitch=None, test=(14e-6, 24e-6)):
+def table_of(pad=1.6e-6, vth=-100e-9, count=64, done_at=60e-6, glitch=None, test=(14e-6, 24e-6), unrounded=64.3):
     time = [index * 10e-9 for index in range(7001)]
+    begin = done_at - 70 * PERIOD
+    cross = begin + (unrounded + 4) * PERIOD
     table = {"time": time, "v(vdd)": [VDD] * len(time),
+             "v(clk)": [VDD if (t + 5e-9) % PERIOD < PERIOD / 2 else 0.0 for t in time],
+             "v(vth)": [VTH] * len(time),
+             "v(xcol.s_rv)": [VDD if test[0] <= t < test[1] or begin <= t < done_at else 0.0 for t in time],
+             "v(xcol.xana.vint)": [VTH + 6.6e-3 * (cross - t) / PERIOD if begin <= t < done_at else VTH + 0.1
+                                   for t in time],
              "v(test)": [VDD if test[0] <= t < test[1] else 0.0 for t in time],
              "i(vatest)": [pad] * len(time), "i(vvth)": [vth] * len(time),
              "v(done)": [VDD if t >= done_at else 0.0 for t in time]}
@@ -26,6 +35,15 @@ def test_known_answer():
     assert figures["i_vth_na"] == pytest.approx(100.0)
     assert figures["outputs_high"] == 0
     assert (figures["count"], figures["count_err"]) == (64, 0)
+    assert figures["unrounded"] == pytest.approx(64.3, abs=0.02)
+    assert figures["unrounded_err"] == pytest.approx(0.3, abs=0.02)
+    assert figures["rounding_misses"] == 0
+
+
+def test_unrounded_count_below_and_a_miss():
+    figures = testmode.measure(table_of(count=64, unrounded=63.4))
+    assert figures["unrounded_err"] == pytest.approx(0.6, abs=0.02)
+    assert figures["rounding_misses"] == 1
 
 
 def test_pad_error_and_count_error():
