@@ -18,7 +18,7 @@ vlow low 0 0
 * bias current and test pad behind their source impedances
 ibias vdd ibias 100n
 rbias vdd ibias 1g
-vatest atests 0 0.9
+vatest atests 0 {vbias}
 ratest atests atest 1k
 catest atest 0 2p
 
@@ -46,10 +46,13 @@ ra13 high a13 1k
 ra14 high a14 1k
 ra15 high a15 1k
 
-* controller outputs in INT, through 1 kOhm
+* controller outputs, through 1 kOhm
+* The column current leaves through the test pad's transmission gate into the pad source at the bias
+* level. Through the reset switch it would not: at ss_cold that nMOS cannot carry seventeen units at
+* 0.85 V, so VINT rose to the supply and the mirror output left saturation.
 * The search opens HOLD and strobes with VINT parked on C_INT and both its sources on DUMP.
 vhold holds 0 pwl(0 {vdd} {tstart-tclk} {vdd} {tstart-tclk+tedge} {search ? 0 : vdd})
-vint ints 0 {phase == 0 ? vdd : 0}
+vtestsw testsw 0 {phase == 0 ? vdd : 0}
 vdump dumps 0 {phase == 0 ? 0 : vdd}
 vrv rvs 0 {phase == 1 ? vdd : 0}
 vstrobe strobes 0 pulse(0 {vdd} {tstart+tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
@@ -58,9 +61,9 @@ ren high en_rwl 1k
 rkeep high keep 1k
 rboost low boost 1k
 rhold holds hold 1k
-rint ints s_int 1k
+rint low s_int 1k
 rdump dumps s_dump 1k
-rtest low s_test 1k
+rtest testsw s_test 1k
 rrv rvs s_rv 1k
 rstrobe strobes strobe 1k
 ccomp comp 0 10f
@@ -81,7 +84,7 @@ xwrite wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-save v(xana.vint) v(vth) v(comp) v(strobe) v(vdd) i(vvth)
+save v(xana.vint) v(vth) v(comp) v(strobe) v(vdd) i(vvth) i(vatest)
 
 * ngspice solves each operating point afresh, which would leave the bitcells between states, so
 * every analysis starts from the end of the optran transient in which write_rows.inc writes them.
@@ -90,10 +93,10 @@ save v(xana.vint) v(vth) v(comp) v(strobe) v(vdd) i(vvth)
 option method=gear
 optran 0 0 0 50n 40u 0
 
-* Hold VINT at the bias level with the mirror output on it
-echo "mismatch: column current into VINT at sixteen rows"
+* Take the mirror output into the pad source at the bias level
+echo "mismatch: column current into the pad at sixteen rows"
 op
-let i_column = i(vvth)
+let i_column = i(vatest)
 print i_column > currents.txt
 
 * Move the mirror output into DUMP and the discharge replica onto VINT

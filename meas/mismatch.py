@@ -20,7 +20,7 @@ COLUMN, REPLICA = "i_column", "i_replica"
 
 
 def current_ratio(values):
-    """Column current into VINT over the replica current out of it, both read at the VTH source."""
+    """Column current into the pad source over the replica current out of VINT, read at the VTH source."""
     i_out, i_rep = values[COLUMN], -values[REPLICA]
     if i_out <= 0 or i_rep <= 0:
         raise MeasurementError(f"the column gives {i_out:.4g} A and the replica draws {i_rep:.4g} A, "
