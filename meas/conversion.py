@@ -12,6 +12,7 @@ from meas.waveform import MeasurementError, average, column, crossings, read_tab
 BITS = 7
 SETTLE = 100e-9
 BLANKED = 4
+AHEAD = 10e-9
 FULL_SCALE = 2 ** BITS - 1
 OUTPUTS_READ = [f"v(count{bit})" for bit in range(BITS)] + ["v(done)"]
 
@@ -35,25 +36,40 @@ def conversions(table, vdd):
 
 def unrounded_counts(table, vdd, done_edges):
     """Each conversion's count before rounding: the time from the clock edge that starts DIS to
-    VINT falling through VTH, in clock cycles, less the blanked cycles."""
+    VINT falling through VTH, in clock cycles, less the blanked cycles.
+
+    VINT and VTH are read AHEAD of each falling clock edge, where the comparator is strobed, and the
+    crossing is interpolated between the two strobes around it. Read between strobes, the clock and
+    the comparator's kickback would put millivolt steps on the difference.
+    """
     time = table["time"]
-    clock = crossings(time, column(table, "v(clk)"), 0.5 * vdd)
+    clock = column(table, "v(clk)")
+    rises = crossings(time, clock, 0.5 * vdd)
+    falls = crossings(time, clock, 0.5 * vdd, rising=False)
     discharge = crossings(time, column(table, "v(xcol.s_rv)"), 0.5 * vdd)
-    above = [vint - vth for vint, vth in zip(column(table, "v(xcol.xana.vint)"), column(table, "v(vth)"))]
-    falls = crossings(time, above, 0.0, rising=False)
+    vint, vth = column(table, "v(xcol.xana.vint)"), column(table, "v(vth)")
     values = []
     for done in done_edges:
         begins = [t for t in discharge if t < done]
         if not begins:
             raise MeasurementError(f"no discharge phase before DONE at {done * 1e6:.3f} us")
-        edges = [t for t in clock if t <= begins[-1]]
+        edges = [t for t in rises if t <= begins[-1]]
         if len(edges) < 2:
             raise MeasurementError(f"no clock edge before the discharge at {begins[-1] * 1e6:.3f} us")
         period = edges[-1] - edges[-2]
-        ends = [t for t in falls if begins[-1] < t < done + period]
-        if not ends:
+        strobes = [t - AHEAD for t in falls if begins[-1] < t < done + period]
+        above = [sample(time, vint, t) - sample(time, vth, t) for t in strobes]
+        if not above or above[0] <= 0:
+            raise MeasurementError(f"VINT is not above VTH at the first strobe of the discharge ending "
+                                   f"{done * 1e6:.3f} us")
+        for index in range(1, len(above)):
+            if above[index] <= 0:
+                share = above[index - 1] / (above[index - 1] - above[index])
+                cross = strobes[index - 1] + share * (strobes[index] - strobes[index - 1])
+                values.append((cross - edges[-1]) / period - BLANKED)
+                break
+        else:
             raise MeasurementError(f"VINT never fell through VTH in the discharge ending {done * 1e6:.3f} us")
-        values.append((ends[0] - edges[-1]) / period - BLANKED)
     return values
 
 

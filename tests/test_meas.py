@@ -15,7 +15,7 @@ ONE_COUNT = 6.6e-3
 
 
 def conversion_table(path, done_events, starts, current=lambda t: 2e-6, stop=None, mid_bit=None,
-                     enables=(), unrounded=None, drop=None):
+                     enables=(), unrounded=None, drop=None, kicks=()):
     """Write a wrdata-style table: START pulses, DONE rising with COUNT at each event, the wordline
     enable high over each (rise, fall) window, a 2 MHz clock, and a discharge phase before each DONE
     in which VINT falls through VTH at its unrounded count (by default the count itself, or less
@@ -50,7 +50,8 @@ def conversion_table(path, done_events, starts, current=lambda t: 2e-6, stop=Non
         for begin, end, cross in phases:
             if begin <= t < end:
                 discharge, vint = VDD, VTH + ONE_COUNT * (cross - t) / PERIOD
-        row = [t, VDD, done] + bits + [start, -current(t), enable, clock, VTH, discharge, vint]
+        threshold = VTH + sum(step for begin, end, step in kicks if begin <= t < end)
+        row = [t, VDD, done] + bits + [start, -current(t), enable, clock, threshold, discharge, vint]
         lines.append(" ".join(f"{row[index]:.9e}" for index in keep))
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -138,6 +139,16 @@ def test_unrounded_worst_in_either_order(tmp_path, unrounded):
     table = read_table(conversion_table(tmp_path / "c.txt", [(50e-6, 63), (100e-6, 65)], [5e-6, 55e-6],
                                         unrounded=list(unrounded)))
     assert conversion.measure(table, rows=16)["unrounded_err"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_unrounded_ignores_kicks_between_strobes(tmp_path):
+    # VTH kicked 5 mV up for 100 ns just after the rising edge before the crossing, and down 5 mV
+    # after the crossing; strobes read 10 ns before each falling edge see neither
+    cross = 20e-6 - PERIOD * math.ceil(4.3 + 5) + PERIOD * (4.3 + 4)
+    kicks = [(cross - 0.3 * PERIOD, cross - 0.1 * PERIOD, 5e-3), (cross + 0.05 * PERIOD, cross + 0.15 * PERIOD, -5e-3)]
+    table = read_table(conversion_table(tmp_path / "c.txt", [(20e-6, 4), (40e-6, 4)], [5e-6, 25e-6],
+                                        unrounded=[4.3, 4.3], kicks=kicks))
+    assert conversion.measure(table, rows=1)["unrounded1"] == pytest.approx(4.3, abs=0.02)
 
 
 def test_count_off_its_rounded_crossing_is_a_miss(tmp_path):
