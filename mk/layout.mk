@@ -2,7 +2,7 @@
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
-DRAWN := core
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 
 .PHONY: layout layout-plot
 
