@@ -40,7 +40,9 @@ def unrounded_counts(table, vdd, done_edges):
 
     VINT and VTH are read AHEAD of each falling clock edge, where the comparator is strobed, and the
     crossing is interpolated between the two strobes around it. Read between strobes, the clock and
-    the comparator's kickback would put millivolt steps on the difference.
+    the comparator's kickback would put millivolt steps on the difference. Only strobes before DONE
+    count, because VINT is reset after it: where the comparator tripped with VINT still above VTH,
+    the crossing is extrapolated from the last two strobes.
     """
     time = table["time"]
     clock = column(table, "v(clk)")
@@ -57,19 +59,17 @@ def unrounded_counts(table, vdd, done_edges):
         if len(edges) < 2:
             raise MeasurementError(f"no clock edge before the discharge at {begins[-1] * 1e6:.3f} us")
         period = edges[-1] - edges[-2]
-        strobes = [t - AHEAD for t in falls if begins[-1] < t < done + period]
+        strobes = [t - AHEAD for t in falls if begins[-1] < t < done]
         above = [sample(time, vint, t) - sample(time, vth, t) for t in strobes]
-        if not above or above[0] <= 0:
-            raise MeasurementError(f"VINT is not above VTH at the first strobe of the discharge ending "
+        if len(above) < 2 or above[0] <= 0:
+            raise MeasurementError(f"VINT is not above VTH at the first strobes of the discharge ending "
                                    f"{done * 1e6:.3f} us")
-        for index in range(1, len(above)):
-            if above[index] <= 0:
-                share = above[index - 1] / (above[index - 1] - above[index])
-                cross = strobes[index - 1] + share * (strobes[index] - strobes[index - 1])
-                values.append((cross - edges[-1]) / period - BLANKED)
-                break
-        else:
-            raise MeasurementError(f"VINT never fell through VTH in the discharge ending {done * 1e6:.3f} us")
+        index = next((k for k in range(1, len(above)) if above[k] <= 0), len(above) - 1)
+        if above[index - 1] <= above[index]:
+            raise MeasurementError(f"VINT does not fall at the end of the discharge ending {done * 1e6:.3f} us")
+        share = above[index - 1] / (above[index - 1] - above[index])
+        cross = strobes[index - 1] + share * (strobes[index] - strobes[index - 1])
+        values.append((cross - edges[-1]) / period - BLANKED)
     return values
 
 

@@ -172,8 +172,16 @@ def test_unrounded_needs_its_vectors(tmp_path, vector):
 def test_unrounded_needs_a_crossing(tmp_path):
     table = read_table(conversion_table(tmp_path / "c.txt", [(20e-6, 4), (40e-6, 4)], [5e-6, 25e-6]))
     table["v(xcol.xana.vint)"] = [VTH + 0.1] * len(table["time"])
-    with pytest.raises(MeasurementError, match="never fell through VTH"):
+    with pytest.raises(MeasurementError, match="does not fall"):
         conversion.measure(table, rows=1)
+
+
+def test_unrounded_extrapolated_after_an_early_trip(tmp_path):
+    # DONE comes half a cycle before VINT reaches VTH; the strobes before it carry the ramp on
+    table = read_table(conversion_table(tmp_path / "c.txt", [(20e-6, 4), (40e-6, 4)], [5e-6, 25e-6],
+                                        unrounded=[4.3, 4.3]))
+    cross = 20e-6 - PERIOD * math.ceil(4.3 + 5) + PERIOD * (4.3 + 4)
+    assert conversion.unrounded_counts(table, VDD, [cross - 0.55 * PERIOD]) == pytest.approx([4.3], abs=0.02)
 
 
 def test_power_cli_fails_on_a_wrong_count(tmp_path):
