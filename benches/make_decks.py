@@ -61,7 +61,10 @@ def cosim_view():
         "* KLU solves the same time points as Sparse in two thirds of the time on this column.",
         "* Second-order Gear: with the trapezoidal rule, or with bypass, the steps that the co-simulated",
         "* column takes let the comparator decide a few millivolts of overdrive the wrong way.",
-        ".option klu method=gear maxord=2", ""])
+        ".option klu method=gear maxord=2",
+        "* At the default reltol of 1e-3 the comparator still decided up to 4 mV of overdrive the wrong",
+        "* way; 3e-4 makes every count its rounded crossing, for a third more time points.",
+        ".option reltol=3e-4", ""])
 
 
 def transistor_view():
