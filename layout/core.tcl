@@ -316,10 +316,7 @@ set x [device nfet ndiff ndc [expr {$x + 1.0}] 0.42 1.0 VSS PD G1]
 # Draw a tap of two contacts at xt with its li strap, and note its pin
 proc clamp_tap {diff contact net xt} {
     global ydev pins
-    r $diff $xt $ydev [expr {$xt + 0.41}] [expr {$ydev + 1.0}]
-    foreach yy {0.25 0.59} {
-        r $contact [expr {$xt + 0.12}] [expr {$ydev + $yy - 0.085}] [expr {$xt + 0.29}] [expr {$ydev + $yy + 0.085}]
-    }
+    tap $diff $contact $xt $ydev
     r li [expr {$xt + 0.12}] [expr {$ydev - 0.9}] [expr {$xt + 0.29}] [expr {$ydev + 0.92}]
     lappend pins [list [expr {$xt + 0.205}] $net $ydev]
 }

@@ -83,6 +83,35 @@ proc mos {fet diff cont x0 y0 w l} {
     return [list $xsrc [expr {($xg0 + $xg1) / 2.0}] $xdrn $xg0 $xg1 $x1]
 }
 
+# Draw one device with its gate contact past the drain, on the side given
+proc finger {fet diff cont x0 y0 w l side} {
+    lassign [mos $fet $diff $cont $x0 $y0 $w $l] xsrc xgate xdrn xg0 xg1 x1
+    set xpad [expr {$x1 + 0.35}]
+    if {$side eq "up"} {
+        set top [expr {$y0 + $w}]
+        set ypad [expr {$top + 0.325}]
+        r poly $xg0 $top $xg1 [expr {$top + 0.4}]
+        r poly $xg0 [expr {$top + 0.25}] $xpad [expr {$top + 0.4}]
+    } else {
+        set ypad [expr {$y0 - 0.325}]
+        r poly $xg0 [expr {$y0 - 0.4}] $xg1 $y0
+        r poly $xg0 [expr {$y0 - 0.4}] $xpad [expr {$y0 - 0.25}]
+    }
+    r poly [expr {$xpad - 0.165}] [expr {$ypad - 0.165}] [expr {$xpad + 0.165}] [expr {$ypad + 0.165}]
+    licon pc $xpad $ypad
+    return [list $xsrc $xdrn $xpad $ypad $x1]
+}
+
+# Draw a well or substrate tap of two contacts, 0.41 um by 1 um, and return the x of its strap
+proc tap {diff contact x y0} {
+    r $diff $x $y0 [expr {$x + 0.41}] [expr {$y0 + 1.0}]
+    foreach dy {0.25 0.59} {
+        set y [expr {$y0 + $dy}]
+        r $contact [expr {$x + 0.12}] [expr {$y - 0.085}] [expr {$x + 0.29}] [expr {$y + 0.085}]
+    }
+    return [expr {$x + 0.205}]
+}
+
 # Flatten the drawing into the cell NAME that is checked, and write its GDS
 proc end_block {name} {
     global gds_out

@@ -176,10 +176,7 @@ proc device {fet diff cont x0 w l source gate drain} {
 # Draw a tap of two contacts at xt, and note its pin
 proc tie {diff contact net xt} {
     global ydev pins
-    r $diff $xt $ydev [expr {$xt + 0.41}] [expr {$ydev + 1.0}]
-    foreach yy {0.25 0.59} {
-        r $contact [expr {$xt + 0.12}] [expr {$ydev + $yy - 0.085}] [expr {$xt + 0.29}] [expr {$ydev + $yy + 0.085}]
-    }
+    tap $diff $contact $xt $ydev
     r li [expr {$xt + 0.12}] [expr {$ydev - 0.9}] [expr {$xt + 0.29}] [expr {$ydev + 0.92}]
     lappend pins [list [expr {$xt + 0.205}] $net]
 }
