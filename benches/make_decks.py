@@ -21,7 +21,7 @@ MODEL_ROWS = (0, 1, 8, 16)
 MODEL_GAP = 6
 
 # Test-mode bench: the cycles that TEST is held
-TEST_CYCLES = 20
+TEST_CYCLES = 40
 
 
 def harness():

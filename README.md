@@ -22,7 +22,8 @@ sets the result.
  VTH ---------> comparator (StrongARM) <-- VINT
  CLK, RST_N, START, PD, TEST, COMP --> firca_ctrl (kit cells) --> COUNT[6:0], DONE, switch controls
 
- drawn in Magic (the core): 16 bitcells, 2 edge dummies, keeper, bias replica, 15 discharge units, clamp
+ drawn in Magic: the core (16 bitcells, 2 edge dummies, keeper, bias replica, 15 discharge units, clamp),
+ mirror, comparator, integrator and wl_buf; bias, wl_driver and write_driver are still schematics
 ```
 
 ## Results
@@ -97,7 +98,8 @@ make test       # Python and Icarus tests, then signoff run on every configurati
 Only `SIGNOFF PASS`, the last line of `signoff run`, is a sign-off. While rows or parts are still
 open, a run ends `SIGNOFF OPEN`, and `signoff/pending` lists each open item with its reason.
 `make sim BENCH=dp16 CORNER=ss_cold` runs one bench at one corner, and `make sim BENCH=power` runs
-the power bench at tt. `make layout` draws the core and `make flow` takes the controller through
+the power bench at tt. `make layout` draws every drawn block, `make layout-plot` makes their pictures in
+`doc/`, and `make flow` takes the controller through
 the stock OpenROAD flow. These make targets run outside CI and record their results in `doc/`:
 `make margins` (`doc/margins.rst`), `make crossings` (`doc/crossings.rst`), `make sweep` (the model
 over all 17 dot products at every corner, `doc/sweep.rst`) and `make plots` (the datasheet's
@@ -141,11 +143,16 @@ TEST, PD or RST_N in the middle of a conversion abort it.
 
 ## How the benches simulate the column
 
-The core is drawn by `layout/core.tcl` and extracted by Magic with capacitance only. Every bench of
-`signoff/firca.toml` simulates that extraction, with the other blocks as their xschem schematics
-(junction areas and estimated wire loads), so a figure marked "extracted core" below comes from the
-extracted core and schematic blocks around it. No bench reads a node inside the core; the block
-benches write their weights through WWL, WD and WE (`benches/write_rows.inc`), and each of their
+Five blocks are drawn, each by its own Magic Tcl script in `layout/` that sources the shared
+drawing procedures of `layout/draw.tcl`: the core, the mirror, the comparator, the integrator and
+wl_buf. Each is extracted by Magic with capacitance only. Every bench of `signoff/firca.toml`
+simulates those five extractions, with bias, wl_driver and write_driver as their xschem schematics
+(junction areas) and the wires between blocks as estimated loads (`cells/levels.py`), so a figure
+marked "extracted signal path" below comes from that view. Each drawn block also has a
+configuration of its own (`signoff/core.toml`, `mirror.toml`, `comparator.toml`, `integrator.toml`,
+`wl_buf.toml`), which checks its DRC, LVS and extraction and holds one row with only that block
+extracted and every other block as its schematic. No bench reads a node inside a drawn block; the
+block benches write their weights through WWL, WD and WE (`benches/write_rows.inc`), and each of their
 analyses starts from the end of that write transient (ngspice's `optran`), because a plain
 operating point leaves the latches between states. signoff notes this for each block bench as an
 operating point that converged only by the transient fallback.
