@@ -85,7 +85,7 @@ sim: all
 # Convert once at tt with eight rows active and print COUNT
 convert: all
 	signoff sim signoff/firca.toml dp8 --corner tt | tee build/convert.log
-	@grep -E '^dp8 tt:' build/convert.log | tr ',' '\n' | grep -E 'count[12]?=' | sed 's/.*count/COUNT/' || { echo "no COUNT printed"; exit 1; }
+	@grep -E '^dp8 tt:' build/convert.log | tr ',' '\n' | grep -E '(^| )count[12]?=' | sed 's/.*count/COUNT/' || { echo "no COUNT printed"; exit 1; }
 
 clean:
 	rm -rf build
