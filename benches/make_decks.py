@@ -23,6 +23,10 @@ MODEL_GAP = 6
 # Test-mode bench: the cycles that TEST is held
 TEST_CYCLES = 40
 
+# Leaf cells, every one netlisted from xschem
+LEAVES = ("bitcell", "replica_port", "clamp", "bias", "wl_buf", "wl_driver", "write_driver", "mirror",
+          "integrator", "comparator")
+
 
 def harness():
     act = " ".join(f"a{i}" for i in range(ROWS))
@@ -275,11 +279,21 @@ def test_mode():
     return "\n".join(lines) + "\n"
 
 
-def deck(title, include_name, rows=None, view="controller_cosim.inc", conversions=None):
+def leaf_schematics():
+    """Every leaf's schematic netlist, for the decks of a drawn block's own configuration."""
+    lines = [HEAD + "* Leaf schematics: a configuration that lists one drawn block takes the rest from here",
+             "* signoff drops the listed block's copy and simulates its extraction in its place"]
+    return "\n".join(lines + [f".include ../build/{leaf}.spice" for leaf in LEAVES]) + "\n"
+
+
+def deck(title, include_name, rows=None, view="controller_cosim.inc", conversions=None, leaves=False):
     params = f".param nrows={rows}\n" if rows is not None else ""
     if conversions is not None:
         params += f".param conversions={conversions}\n"
-    return f"{title}\n" + HEAD + params + f".include {view}\n.include {include_name}\n.end\n"
+    if leaves:
+        params += ".include leaf_schematics.inc\n"
+    views = f".include {view}\n" if view else ""
+    return f"{title}\n" + HEAD + params + views + f".include {include_name}\n.end\n"
 
 
 def main():
@@ -299,6 +313,12 @@ def main():
     files["testwake.sp"] = deck("FIRCA conversions straight after reset and after TEST", "testwake.inc")
     files["testmode.inc"] = test_mode()
     files["testmode.sp"] = deck("FIRCA test mode with sixteen rows, then a conversion", "testmode.inc")
+    files["leaf_schematics.inc"] = leaf_schematics()
+    for rows in (1, 16):
+        files[f"block_dp{rows}.sp"] = deck(f"FIRCA conversion at dot product {rows}, one drawn block extracted",
+                                          "dp.inc", rows, conversions=2, leaves=True)
+    files["block_wlbuf.sp"] = deck("FIRCA wordline level buffer loop gain and settling, the buffer extracted",
+                                   "wlbuf.inc", view=None, leaves=True)
     files["model_column.inc"] = model_column()
     files["model_convert.inc"] = model_conversions()
     for name, text in files.items():
