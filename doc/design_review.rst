@@ -14,6 +14,10 @@ co-simulated controller, the figures are those of the single-bench runs of 2026-
 failure note on the controller's flops (section Result of co-simulation), which were made one bench
 at one corner at a time, not by CI. Rows 14 to 17 also cite the CI run of 2026-12-26 on commit
 865e5cf, on the extracted core with the controller co-simulated; its figures are in the README.
+Rows 18 to 22 came from a review of the plan to draw every block, and row 23 from held-out runs that
+read each conversion's crossing time beside its COUNT. They cite the CI run of 2026-12-26 on commit
+79cd11c, in which the core, the mirror, the comparator, the integrator and wl_buf were drawn and
+extracted; its figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +184,67 @@ at one corner at a time, not by CI. Rows 14 to 17 also cite the CI run of 2026-1
        and 85 minutes with the controller as transistors. The ``power`` bench starts only after the
        mismatch samples and is the last to finish. Co-simulated, ``dp16``
        took 93 s at tt and at fs_cold against 23 minutes, and the ``power`` bench took 14.7 minutes
+   * - 18
+     - Once mirror and wl_buf carry layout keys, faults that patch only their schematics change only
+       what LVS reads. ``model_lin`` and ``wlbuf_settle`` then simulate unchanged extractions and
+       pass, so the faults check fails.
+     - serious
+     - A circuit fault in a drawn block patches its drawing script and its schematic together, and
+       its build (``make netlists layout``) remakes both netlist and GDS. The mirror fault draws
+       MMO's two fingers 6.3 um wide and gives the schematic W = 12.6 um. The wl_buf fault wires
+       M_BSW's gate to BOOST in both.
+     - The faults check of ``signoff/firca.toml`` in the CI run on commit 79cd11c. Each patch was applied
+       to a copy of the project and rebuilt there: the mirror's extraction held MMO as 6.3 + 6.3 um
+       with LVS matching, and wl_buf's held M_BSW's gate on BOOST, with LVS matching and
+       ``settle_mv`` 9.67 mV at tt against 0.12 mV unpatched
+   * - 19
+     - The rows first planned for the mirror (test pad) and the bias block (bitline shift) are
+       operating points after a write transient. A capacitance-only extraction changes no operating
+       point, so both rows would pass for any layout that matches LVS.
+     - serious
+     - Every block configuration's row is a transient whole-column run: mirror and integrator
+       ``dp16``, comparator ``dp1``; wl_buf keeps its loop gain, an AC analysis where the
+       extracted capacitance acts. The rows of bias (``testwake``), wl_driver (``dp8``) and
+       write_driver (``pattern``) come with their drawings.
+     - Rows of ``signoff/mirror.toml``, ``comparator.toml``, ``integrator.toml`` and
+       ``wl_buf.toml`` at every corner in the CI run on commit 79cd11c. The bias, wl_driver and
+       write_driver rows are not built yet and stand in ``signoff/pending``
+   * - 20
+     - The cells sit in 16 of the core's 35 rows, so sixteen drivers each in its cell's row form ten
+       groups, and supply and VWLH tracks that join only through drivers open in ten places.
+     - serious
+     - Every core row gets a 3.8 um slot on the RWL edge: a driver in a cell's row and a filler that
+       carries only the tracks in every other row.
+     - Not built yet: the drivers and the column assembly stand in ``signoff/pending``
+       (``wl_driver_layout``, ``column_layout``)
+   * - 21
+     - C_INT is five 27.42 um units. A square array needs four (VINT then peaks above what the mirror
+       output holds at 1.62 V) or nine, and either fails LVS on size.
+     - major
+     - The five units of the schematic, placed 3 + 2 at the clamp's end of the column; the switches
+       take the sixth place.
+     - LVS of ``signoff/integrator.toml`` in the CI run on commit 79cd11c (the five units merge into the
+       schematic's m = 5 capacitor); ``integrator_count_err_dp16`` at every corner
+   * - 22
+     - The block configurations have no netlist to run or match if they list only their own block,
+       and an LVS schematic of firca_analog with the estimated loads would fail on ideal capacitors.
+     - major
+     - Each block configuration lists only its own block, with its layout, and its decks include
+       every other leaf's schematic (``benches/leaf_schematics.inc``), as the core's deck does, so
+       it checks no other layout. Listing the other leaves without layouts, as first planned, made
+       signoff judge each row on the schematic and fail it (failure note 'Block configurations
+       judged on the schematic'). firca_analog's LVS schematic without the estimated loads comes
+       with the column assembly.
+     - LVS and rows of every block configuration in the CI run on commit 79cd11c. firca_analog's LVS
+       schematic is not built yet (``column_layout`` in ``signoff/pending``)
+   * - 23
+     - At ngspice's default tolerance the co-simulated comparator decided up to 4 mV (0.65 count) of
+       overdrive the wrong way, so the count rows carried a count of numerical noise.
+     - serious
+     - The co-simulated decks run at ``reltol=3e-4``, the cheapest of six settings that read every
+       repeated conversion as its rounded crossing (failure note 'Co-simulated column counting one
+       low'). Each whole-column bench prints the unrounded count of every conversion, its worst
+       distance from 4 N and ``rounding_misses``.
+     - ``rounding_misses`` of every whole-column bench at every corner in the CI run on commit 79cd11c,
+       and the single-bench runs of 2026-12-26 at tt, sf_cold and fs_cold on the extracted signal
+       path; the unrounded counts per corner are in the datasheet

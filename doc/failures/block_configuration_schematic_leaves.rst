@@ -8,9 +8,9 @@ The first configurations of the mirror, comparator, integrator and wl_buf listed
 in ``[library]``, with only their own block given a layout, so that the column's decks found each
 subcircuit. signoff judges a row of kind analog on the extracted netlists alone: with leaves listed
 that have no layout, it reported each row as met on the schematic and failed it. In the CI run on
-commit 6dca982 ``signoff/comparator.toml`` and ``signoff/wl_buf.toml`` ended SIGNOFF FAIL with
-``comparator_count_err_dp1`` (0 counts) and ``wlbuf_pm`` failed so, although DRC, LVS and
-extraction passed and both rows were met.
+commit 6dca982 all four ended SIGNOFF FAIL on that alone: DRC, LVS and extraction passed, and
+every row was met at every corner (``mirror_count_err_dp16`` and ``integrator_count_err_dp16`` at
+most 1 count, ``comparator_count_err_dp1`` 0, ``wlbuf_pm`` at least 93.9 deg).
 
 Fix
 ---

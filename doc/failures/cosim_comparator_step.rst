@@ -76,5 +76,14 @@ Fix of the tolerance
 --------------------
 
 The co-simulated decks run at ``reltol=3e-4`` (``benches/controller_cosim.inc``), the cheapest
-setting that read every conversion right. The block configurations and the CI run show the rest:
-every whole-column bench prints ``rounding_misses`` at every corner.
+setting that read every conversion right. Before the CI run, every whole-column bench of
+``signoff/firca.toml`` was run once at every corner on the extracted signal path, and every
+conversion read its rounded crossing.
+
+In the CI run on commit 79cd11c, every conversion of the column's configuration and of the
+comparator's read its rounded crossing. Three conversions, in the mirror's and the integrator's own
+configurations at fs_cold (comparator as its schematic), crossed at 63.59 and 63.60 and read 63.
+VINT was then 0.6 mV above VTH at the strobe, inside the comparator's offset of about 1 mV, which
+ends a count early when VINT is that little above VTH. The integrator's run repeated at
+``reltol=1e-4`` read 64 and 63 with the crossings at 63.64 and 63.53, so within about 0.15 count of
+the rounding point the offset, not the tolerance, decides.

@@ -28,60 +28,88 @@ sets the result.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 5ed2b1b, 2026-12-26,
-with HOME an empty folder, on 8 cores, which ended `SIGNOFF PASS` on both `signoff/firca.toml` and
-`signoff/core.toml`. That run took 30.3 minutes. After it the side configuration starts at the
-lowest priority once the column's power bench has started, and `.ci/run` on a clean clone of
-commit c18bb67 took 26.4 minutes, ended `SIGNOFF PASS` on both again, and printed the same table
-of figures. "Extracted core" means the core's Magic extraction
-(capacitance only) with every other block as its schematic, junction areas and estimated wire
-loads; signoff prints such a row as "met on the schematic". "all" means tt, ss_cold, ff_hot,
-sf_cold and fs_cold. `doc/datasheet.md` gives the results with their plots, the timing and the
-open items.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 79cd11c, 2026-12-26,
+with HOME an empty folder, on 8 cores, which ended `SIGNOFF PASS` on all six configurations. In it
+the core, the mirror, the comparator, the integrator and wl_buf were drawn and simulated as their
+Magic extractions (capacitance only); bias, wl_driver and write_driver were their schematics with
+junction areas, and the wires between blocks estimated loads. That view is called "extracted
+signal path" below, and signoff prints its rows as "met on the schematic" because three blocks are
+not drawn yet. A block's own configuration extracts only that block and takes every other block,
+the core included, as its schematic. "all" means tt, ss_cold, ff_hot, sf_cold and fs_cold.
+`doc/datasheet.md` gives the results with their plots, the timing and the open items.
 
 | row | limit | worst (corner) | corners run | view | status |
 |---|---|---|---|---|---|
-| count_err_dp0 | at most 2 counts | 0 | all | extracted core | met |
-| count_err_dp1 | at most 2 counts | 1 (fs_cold, first conversion read 5) | all | extracted core | met |
-| count_err_dp8 | at most 2 counts | 1 (sf_cold, first conversion read 31) | all | extracted core | met |
-| count_err_dp16 | at most 2 counts | 1 (ff_hot 65 and 64, sf_cold 63 and 63) | all | extracted core | met |
-| bl_shift | at most 10 mV | 1.89 mV (ff_hot) | all | extracted core | met |
-| bl_shift_stretch | at most 3 mV | 1.89 mV (ff_hot) | all | extracted core | met (stretch) |
-| core_bl_shift (`signoff/core.toml`) | at most 10 mV | 1.89 mV (ff_hot) | all | extracted core alone | met |
-| clamp_pm_dp1 | at least 45 deg | 81.5 deg (fs_cold) | all | extracted core | met |
-| clamp_pm_dp16 | at least 45 deg | 89.5 deg (fs_cold) | all | extracted core | met |
-| wlbuf_pm | at least 45 deg | 93.7 deg (ff_hot) | all | extracted core | met |
-| wlbuf_settle | at most 2 mV | 0.64 mV (fs_cold) | all | extracted core | met |
-| testpad_err | at most 5 % | 1.19 % (ff_hot) | all | extracted core | met |
-| fs_sigma | sigma at most 2 counts | 1.03 counts | tt, 50 samples | extracted core | met |
-| power | at most 8 uW | 5.38 uW | tt | extracted core, controller as transistors | met |
-| power_stretch | at most 4 uW | 5.38 uW | tt | as above | missed (stretch) |
-| function_tt | 0 rows | 0 | tt | extracted core | met |
-| function_corners | 0 rows | 0 | all | extracted core | met |
-| model_err | at most 1 count | 0 | tt | model against extracted core | met |
+| count_err_dp0 | at most 2 counts | 0 | all | extracted signal path | met |
+| count_err_dp1 | at most 2 counts | 0 | all | extracted signal path | met |
+| count_err_dp8 | at most 2 counts | 0 | all | extracted signal path | met |
+| count_err_dp16 | at most 2 counts | 1 (sf_cold, 63 and 63, unrounded 63.09 and 63.11) | all | extracted signal path | met |
+| bl_shift | at most 10 mV | 1.89 mV (ff_hot) | all | extracted signal path | met |
+| bl_shift_stretch | at most 3 mV | 1.89 mV (ff_hot) | all | extracted signal path | met (stretch) |
+| clamp_pm_dp1 | at least 45 deg | 81.5 deg (fs_cold) | all | extracted signal path | met |
+| clamp_pm_dp16 | at least 45 deg | 89.5 deg (fs_cold) | all | extracted signal path | met |
+| wlbuf_pm | at least 45 deg | 92.4 deg (ff_hot) | all | extracted signal path | met |
+| wlbuf_settle | at most 2 mV | 0.66 mV (fs_cold) | all | extracted signal path | met |
+| testpad_err | at most 5 % | 1.20 % (ff_hot) | all | extracted signal path | met |
+| fs_sigma | sigma at most 2 counts | 0.97 counts | tt, 50 samples | extracted signal path | met |
+| power | at most 8 uW | 5.59 uW | tt | extracted signal path, controller as transistors | met |
+| power_stretch | at most 4 uW | 5.59 uW | tt | as above | missed (stretch) |
+| function_tt | 0 rows | 0 | tt | extracted signal path | met |
+| function_corners | 0 rows | 0 | all | extracted signal path | met |
+| model_err | at most 1 count | 0 | tt | model against extracted signal path | met |
 | model_lin | at most 2 counts | 0 | tt | model | met |
 | logic_failures | 0 | 0 | none | controller with the model, RTL and netlist | met |
 | logic_unknown | 0 | 0 | none | as above | met |
 | flow_violations | 0 | 0 | slow and fast | routed controller | met |
 | setup_slack | at least 0 ns | 3.58 ns | slow and fast, 5 % derate | routed controller | met |
 | hold_slack | at least 0 ns | 0.243 ns | slow and fast, 5 % derate | routed controller | met |
-| wake_after_test | at most 2 counts | 1 (fs_cold, second conversion read 5) | all | extracted core | met |
-| test_mode_pad | at most 5 % | 1.49 % (sf_cold) | all | extracted core | met |
-| test_mode_outputs | 0 bits | 0 | all | extracted core | met |
-| test_mode_count | at most 2 counts | 1 (ff_hot 65, sf_cold 63) | all | extracted core | met |
+| wake_after_test | at most 2 counts | 0 | all | extracted signal path | met |
+| test_mode_pad | at most 5 % | 1.20 % (ff_hot) | all | extracted signal path | met |
+| test_mode_outputs | 0 bits | 0 | all | extracted signal path | met |
+| test_mode_count | at most 2 counts | 1 (sf_cold, 63, unrounded 63.08) | all | extracted signal path | met |
+| core_bl_shift (`core.toml`) | at most 10 mV | 1.89 mV (ff_hot) | all | core extracted alone | met |
+| mirror_count_err_dp16 (`mirror.toml`) | at most 2 counts | 1 (sf_cold and fs_cold) | all | mirror extracted alone | met |
+| comparator_count_err_dp1 (`comparator.toml`) | at most 2 counts | 0 | all | comparator extracted alone | met |
+| integrator_count_err_dp16 (`integrator.toml`) | at most 2 counts | 1 (sf_cold and fs_cold) | all | integrator extracted alone | met |
+| wlbuf_pm (`wl_buf.toml`) | at least 45 deg | 93.9 deg (sf_cold) | all | wl_buf extracted alone | met |
 
-The core measures 32.7 um by 152.5 um (4988 um2), with zero DRC errors in the kit's KLayout deck and
-Magic's full rules and an LVS match in the same run; its picture is `doc/core_layout.png`. All four
-planted faults were caught: a wrong-polarity boost switch in wl_buf by `wlbuf_settle`, a mirror
-output device 5 % wider by `model_lin`, a three-cycle blank in the controller by `logic_failures`,
-and a source contact left out of the core's discharge strings by LVS.
+Each drawn block had zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS
+match in its own configuration in the same run:
 
-The count errors of one are within what the co-simulated comparator's simulation allows (failure
-note 'Co-simulated column counting one low'). `make sweep` ran the model at every corner on commit
-b37d0c3 (`doc/sweep.rst`): it counted 4 N at all 17 dot products at every corner and lay within
-one count of the transistors. Device margins V_DS - V_DSAT come from `make margins` on the
-schematics (`doc/margins.rst`), and the crossings of process, supply and passives from
-`make crossings` (`doc/crossings.rst`, every row met). `signoff/pending` is empty.
+| block | size | area | picture |
+|---|---|---|---|
+| core | 32.7 um x 152.5 um | 4988 um2 | `doc/core_layout.png` |
+| mirror | 63.1 um x 41.6 um | 2625 um2 | `doc/mirror_layout.png` |
+| comparator | 20.7 um x 44.3 um | 916 um2 | `doc/comparator_layout.png` |
+| integrator | 90.2 um x 57.8 um | 5218 um2 | `doc/integrator_layout.png` |
+| wl_buf | 69.2 um x 29.1 um | 2013 um2 | `doc/wl_buf_layout.png` |
+
+All four planted faults were caught: a wrong-polarity boost switch in wl_buf, drawn and in its
+schematic, by `wlbuf_settle`; a mirror output device drawn and netlisted 5 % wider by `model_lin`;
+a three-cycle blank in the controller by `logic_failures`; and a source contact left out of the
+core's discharge strings by LVS.
+
+Every whole-column bench prints each conversion's unrounded count (VINT's crossing of VTH in clock
+cycles) beside its COUNT. The co-simulated decks run at reltol=3e-4, at which the comparator's
+decisions follow the waveforms (failure note 'Co-simulated column counting one low'). Of the
+conversions of the run, all but three read their rounded crossing; the three, in the mirror's and
+the integrator's own configurations at fs_cold, crossed 0.09 to 0.10 count past the rounding point
+and read one low, as the comparator's offset decides there. `make sweep` ran the model at every
+corner on commit b37d0c3 (`doc/sweep.rst`). Device margins V_DS - V_DSAT come from `make margins` on
+the schematics (`doc/margins.rst`), and the crossings of process, supply and passives from
+`make crossings` (`doc/crossings.rst`); neither was rerun on the extracted blocks. `signoff/pending`
+lists the three blocks that are not drawn yet and the assembly of the column.
+
+The run took 76.5 minutes, far over the 30 that CI aims at, and a single ngspice run outside CI
+shared the machine for its first ten minutes. The column's configuration is the critical path: its
+benches before the power bench took 33.7 minutes on 8 cores (the 50 mismatch samples 3 to 4 minutes
+each), the power bench, one ngspice run of the controller as transistors, took 37.5 minutes, and
+the planted faults 5.3 minutes after it. The five block configurations ran beside the power bench
+at the lowest priority and finished first (wl_buf 18 minutes after the power bench started, the
+mirror 37 minutes after, just before the power bench ended). An earlier CI run on commit 6dca982, with the same benches for the column, took 64.6
+minutes with the power bench at 29.8. The same power bench on commit 049147f, whose circuit is that
+of the previous landing, took 31 minutes on this machine beside other runs, against 15.4 minutes in
+the CI run on commit c18bb67, so these decks run about twice as slowly here.
 
 ## Set-up
 
@@ -91,7 +119,7 @@ d_cosim, Icarus Verilog, Yosys with `read_slang`, Magic, Netgen, KLayout, Python
 describes it). Two commands cover normal use:
 
 ```
-make convert    # build everything, run the dp8 bench at tt (two conversions, about a minute) and print COUNT
+make convert    # build everything, run the dp8 bench at tt (two conversions, a few minutes) and print COUNT
 make test       # Python and Icarus tests, then signoff run on every configuration in signoff/
 ```
 
@@ -188,11 +216,11 @@ against what its comparator saw, and runs the reset test on the RTL and on the s
 | folder | content |
 |---|---|
 | `cells/` | leaf cells as xschem schematics, `core.spice` and `firca_col.spice` typed out by `levels.py` |
-| `layout/` | `draw.tcl`, the drawing procedures that every block script sources, `core.tcl` and the other block scripts, and `plot_layout.py`, which draws a block's picture |
+| `layout/` | `draw.tcl`, the drawing procedures that every block script sources, one script for each drawn block (`core.tcl`, `mirror.tcl`, `comparator.tcl`, `integrator.tcl`, `wl_buf.tcl`), and `plot_layout.py`, which draws a block's picture |
 | `rtl/` | the controller in SystemVerilog; `make` synthesises it to kit cells and writes its transistor and co-simulation views |
 | `benches/` | ngspice decks, one per row bench, and the logic testbenches; `make_decks.py` types out the whole-column decks |
 | `meas/` | measurements run after the decks, with tests in `tests/` |
-| `signoff/` | the sign-off configurations (`firca.toml`, `core.toml`), their copies of the locked limits, and `pending` |
+| `signoff/` | the sign-off configurations (`firca.toml` for the column, and `core.toml`, `mirror.toml`, `comparator.toml`, `integrator.toml`, `wl_buf.toml` for the drawn blocks), their copies of the locked limits, and `pending` |
 | `studies/` | configurations run outside CI: margins on the schematics and the crossings |
 | `mk/` | make rules of the layout, the flow, the margins, the crossings, the sweep and the plots |
 | `model/` | the real-number model `firca_col.sv`, and `bench.py`, the model bench that measures its parameters |

@@ -4,7 +4,7 @@ FIRCA is one compute-in-memory column for an always-on inference accelerator, on
 1.8 V devices). It stores sixteen binary weights, takes sixteen binary activations on its read
 wordlines, and returns a 7-bit COUNT equal to four times their dot product N, the number of rows
 where weight and activation are both 1. A conversion takes 11 + 4N clock cycles at 2 MHz and the
-column draws 5.38 uW at N = 16.
+column draws 5.59 uW at N = 16.
 
 Each active cell sinks one unit current from the read bitline (RBL). A regulated-cascode clamp holds
 RBL within 1.9 mV while that current changes sixteenfold, a wide-swing cascode mirror copies it
@@ -106,41 +106,50 @@ discharge replica sinks one unit out of VTH, so a tester reads the column curren
 unit current at VTH. COUNT and DONE are 0. When TEST falls, the next conversion first waits the 32
 wake cycles.
 
-The `testmode` bench holds TEST for 20 cycles with all sixteen rows active and ATEST at 0.9 V, then
-converts at N = 16, with the controller co-simulated and the core extracted. In the CI run on commit 5ed2b1b
-(2026-12-26) the pad carried 1.542 to 1.590 uA against 95.6 to 97.9 nA sunk at VTH, 0.32 to 1.49 %
-from sixteen units (worst sf_cold), no COUNT or DONE bit rose while TEST was high, and the
-conversion after TEST counted 64 at tt, ss_cold and fs_cold, 65 at ff_hot and 63 at sf_cold.
+The `testmode` bench holds TEST for 40 cycles with all sixteen rows active and ATEST at 0.9 V, then
+converts at N = 16, with the controller co-simulated and the signal path extracted. Because the
+keeper is off in TEST, the clamp and the mirror start from the cells' current alone, and after
+power-down the pad current needs up to 8 us to settle within 1 % (sf_cold, single run of
+2026-12-26, failure note 'Test pad read before its current settled'), so wait at least 10 us after
+TEST rises before you read it. In the CI run on commit 79cd11c the pad carried 1.541 to 1.548 uA
+against 95.6 to 97.2 nA sunk at VTH, 0.29 to 1.20 % from sixteen units (worst ff_hot), no COUNT or
+DONE bit rose while TEST was high, and the conversion after TEST counted 64 at every corner but
+sf_cold, where it counted 63 (unrounded 63.08).
 
 ## Results
 
-Every figure in this table comes from one run: `.ci/run` on a clean clone of commit 5ed2b1b,
-2026-12-26, on 8 cores, which ended `SIGNOFF PASS` on both `signoff/firca.toml` and
-`signoff/core.toml`. "Extracted core" means the core's Magic extraction (capacitance only) with
-every other block as its schematic, junction areas and estimated wire loads; signoff prints such a
-row as "met on the schematic", because the blocks around the core are not drawn. "all" means the
-five corners above. Counts are given for each of the two conversions of a bench.
+Every figure in this table comes from one run: `.ci/run` on a clean clone of commit 79cd11c,
+2026-12-26, on 8 cores, which ended `SIGNOFF PASS` on all six configurations. "Extracted signal
+path" means the Magic extractions (capacitance only) of the core, the mirror, the comparator, the
+integrator and wl_buf, with bias, wl_driver and write_driver as their schematics (junction areas)
+and estimated loads on the wires between blocks; signoff prints such a row as "met on the
+schematic", because those three blocks are not drawn yet. "all" means the five corners above.
+Counts are given for each of the two conversions of a bench.
 
 | row | limit | result, worst corner | corners | view |
 |---|---|---|---|---|
-| count error, N = 0 | at most 2 counts | 0 (0 and 0 at every corner) | all | extracted core, controller co-simulated |
-| count error, N = 1 | at most 2 counts | 1 (fs_cold read 5 and 4) | all | as above |
-| count error, N = 8 | at most 2 counts | 1 (sf_cold read 31 and 32) | all | as above |
-| count error, N = 16 | at most 2 counts | 1 (ff_hot 65 and 64, sf_cold 63 and 63) | all | as above |
-| RBL shift, N = 1 to 16 | at most 10 mV (stretch 3) | 1.89 mV (ff_hot) | all | extracted core |
-| RBL shift, core alone (`signoff/core.toml`) | at most 10 mV | 1.89 mV (ff_hot) | all | extracted core alone |
-| clamp phase margin, N = 1 | at least 45 deg | 81.5 deg (fs_cold) | all | extracted core |
-| clamp phase margin, N = 16 | at least 45 deg | 89.5 deg (fs_cold) | all | extracted core |
-| wl_buf phase margin | at least 45 deg | 93.7 deg (ff_hot) | all | extracted core |
-| VWLH error at INT start | at most 2 mV | 0.64 mV (fs_cold) | all | extracted core |
-| test-pad current against 16 units | within 5 % | 1.19 % (ff_hot) | all | extracted core |
-| test mode on the whole column | within 5 %, no output, 2 counts | 1.49 %, 0, 1 (sf_cold, ff_hot) | all | extracted core, controller co-simulated |
-| first conversion after reset and after TEST, N = 1 | at most 2 counts | 1 (fs_cold read 4 and 5) | all | as above |
-| full-scale count sigma, mismatch | at most 2 counts | 1.03 counts (50 samples) | tt | extracted core |
-| power at N = 16 | at most 8 uW (stretch 4) | 5.38 uW, stretch missed | tt | extracted core, controller as transistors |
-| write and one-hot read-back, 16 rows | 0 rows wrong | 0 | tt | extracted core, controller co-simulated |
+| count error, N = 0 | at most 2 counts | 0 (0 and 0 at every corner) | all | extracted signal path, controller co-simulated |
+| count error, N = 1 | at most 2 counts | 0 (4 and 4 at every corner) | all | as above |
+| count error, N = 8 | at most 2 counts | 0 (32 and 32 at every corner) | all | as above |
+| count error, N = 16 | at most 2 counts | 1 (sf_cold read 63 and 63) | all | as above |
+| RBL shift, N = 1 to 16 | at most 10 mV (stretch 3) | 1.89 mV (ff_hot) | all | extracted signal path |
+| RBL shift, core alone (`signoff/core.toml`) | at most 10 mV | 1.89 mV (ff_hot) | all | core extracted alone |
+| clamp phase margin, N = 1 | at least 45 deg | 81.5 deg (fs_cold) | all | extracted signal path |
+| clamp phase margin, N = 16 | at least 45 deg | 89.5 deg (fs_cold) | all | extracted signal path |
+| wl_buf phase margin | at least 45 deg | 92.4 deg (ff_hot) | all | extracted signal path |
+| wl_buf phase margin (`signoff/wl_buf.toml`) | at least 45 deg | 93.9 deg (sf_cold) | all | wl_buf extracted alone |
+| VWLH error at INT start | at most 2 mV | 0.66 mV (fs_cold) | all | extracted signal path |
+| test-pad current against 16 units | within 5 % | 1.20 % (ff_hot) | all | extracted signal path |
+| test mode on the whole column | within 5 %, no output, 2 counts | 1.20 % (ff_hot), 0, 1 (sf_cold) | all | extracted signal path, controller co-simulated |
+| first conversion after reset and after TEST, N = 1 | at most 2 counts | 0 (4 and 4 at every corner) | all | as above |
+| count error, N = 16 (`signoff/mirror.toml`) | at most 2 counts | 1 (sf_cold 63 and 63, fs_cold 64 and 63) | all | mirror extracted alone |
+| count error, N = 16 (`signoff/integrator.toml`) | at most 2 counts | 1 (sf_cold and fs_cold, 63 and 63) | all | integrator extracted alone |
+| count error, N = 1 (`signoff/comparator.toml`) | at most 2 counts | 0 | all | comparator extracted alone |
+| full-scale count sigma, mismatch | at most 2 counts | 0.97 counts (50 samples) | tt | extracted signal path |
+| power at N = 16 | at most 8 uW (stretch 4) | 5.59 uW, stretch missed | tt | extracted signal path, controller as transistors |
+| write and one-hot read-back, 16 rows | 0 rows wrong | 0 | tt | extracted signal path, controller co-simulated |
 | write and one-hot read-back, 4 rows | 0 rows wrong | 0 | all | as above |
-| model against transistors, N = 0, 1, 8, 16 | within 1 count | 0 | tt | model and extracted core |
+| model against transistors, N = 0, 1, 8, 16 | within 1 count | 0 | tt | model and extracted signal path |
 | model against 4 N, all 17 N | within 2 counts | 0 | tt | model |
 | logic bench failures | 0 | 0 | none | controller RTL and netlist with the model |
 | unknown outputs after reset | 0 | 0 | none | as above |
@@ -148,29 +157,76 @@ five corners above. Counts are given for each of the two conversions of a bench.
 | setup slack, 5 % derate | at least 0 ns | 3.58 ns (slow, S_RV) | slow and fast | routed controller |
 | hold slack, 5 % derate | at least 0 ns | 0.243 ns (fast) | slow and fast | routed controller |
 
-Three planted faults were caught in the same run: a wrong-polarity boost switch in wl_buf (by the
-VWLH error row), a mirror output device drawn 5 % wider (by the model's sweep, 3 counts off 4 N at
-N = 16) and a blank of three cycles in the controller (by the logic bench). A fourth, a source
-contact left out of the core's discharge strings, was caught by LVS in `signoff/core.toml`.
+### Unrounded counts
+
+Every whole-column bench prints, beside each COUNT, the conversion's unrounded count: the time from
+the clock edge that starts DIS to VINT falling through VTH, read at the strobes and counted in clock
+cycles, less the four blanked cycles. It shows the true margin of each count. The table gives both
+conversions of each bench in the CI run on commit 79cd11c as COUNT (unrounded).
+
+| bench | N | tt | ss_cold | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|
+| dp0 | 0 | 0, 0 (-0.08, -0.08) | 0, 0 (-0.02, -0.02) | 0, 0 (-0.15, -0.15) | 0, 0 (-0.16, -0.16) | 0, 0 (-0.03, -0.03) |
+| dp1 | 1 | 4, 4 (3.93, 3.93) | 4, 4 (3.99, 3.99) | 4, 4 (3.84, 3.84) | 4, 4 (3.81, 3.81) | 4, 4 (3.95, 3.94) |
+| dp8 | 8 | 32, 32 (31.96, 31.95) | 32, 32 (31.97, 31.95) | 32, 32 (32.01, 31.99) | 32, 32 (31.52, 31.53) | 32, 32 (31.73, 31.74) |
+| dp16 | 16 | 64, 64 (63.97, 63.96) | 64, 64 (64.01, 63.97) | 64, 64 (64.17, 64.25) | 63, 63 (63.09, 63.11) | 64, 64 (63.62, 63.61) |
+| testwake | 1 | 4, 4 (3.93, 3.93) | 4, 4 (3.99, 3.99) | 4, 4 (3.84, 3.84) | 4, 4 (3.81, 3.81) | 4, 4 (3.95, 3.95) |
+| testmode | 16 | 64 (64.01) | 64 (63.95) | 64 (64.21) | 63 (63.08) | 64 (63.60) |
+| dp16, mirror alone | 16 | 64, 64 (64.00, 63.97) | 64, 64 (63.99, 63.95) | 64, 64 (64.30, 64.31) | 63, 63 (63.15, 63.15) | 64, 63 (63.59, 63.59) |
+| dp16, integrator alone | 16 | 64, 64 (63.99, 63.99) | 64, 64 (63.99, 63.95) | 64, 64 (64.23, 64.30) | 63, 63 (63.14, 63.14) | 63, 63 (63.60, 63.59) |
+| dp1, comparator alone | 1 | 4, 4 (3.96, 3.95) | 4, 4 (3.99, 3.99) | 4, 4 (3.91, 3.91) | 4, 4 (3.86, 3.85) | 4, 4 (3.94, 3.94) |
+
+The largest real error is at sf_cold, N = 16, where the crossing lies 0.9 count early and rounds
+to 63. The one-hot reads of `pattern` and `function` lay within 0.19 count of 0 or 4. Every
+conversion but three read its rounded crossing. The three, in the mirror's and the integrator's
+own configurations at fs_cold, crossed 0.09 to 0.10 count (0.6 mV) past the rounding point and
+read one lower, which the comparator's offset of about 1 mV decides there: repeated at
+reltol=1e-4, the integrator's run read 64 at 63.64 and 63 at 63.53 (failure note 'Co-simulated
+column counting one low').
+
+Three planted faults were caught in the same run: a wrong-polarity boost switch in wl_buf, drawn
+and in its schematic (by the VWLH error row), a mirror output device drawn and netlisted 5 % wider
+(by the model's sweep against 4 N) and a blank of three cycles in the controller (by the logic
+bench). A fourth, a source contact left out of the core's discharge strings, was caught by LVS in
+`signoff/core.toml`.
 
 ### Power
 
 The power bench runs the N = 16 stimulus with the controller as the kit's transistors (estimated
 junction areas) and averages the supply current, IBIAS included, from the end of the wake-up wait
-to DONE, which covers PRE, INT and DIS as in any later conversion. It read 5.38 uW at tt in the CI
-run on commit 5ed2b1b, with its own conversion counting 64. The 4 uW stretch row is missed: the
+to DONE, which covers PRE, INT and DIS as in any later conversion. It read 5.59 uW at tt in the CI
+run on commit 79cd11c, with the signal path extracted and its own conversion counting 64. The 4 uW stretch row is missed: the
 controller's flops and clock alone take about 1.8 uW at 2 MHz by the kit's Liberty, and a counter
 that clocks fewer flops and a buffer with a lower quiescent current are later work.
 
-### Area
+### Drawn blocks
 
-The drawn core (array, edge dummies, keeper, bias replica, discharge replica and clamp) measures
-32.7 um by 152.5 um (4988 um2), with zero DRC errors in the kit's KLayout deck and in Magic's full
-rules, and an LVS match against its schematic. The other blocks are not drawn yet.
+Five blocks are drawn, each by its own Magic Tcl script in `layout/` on the shared procedures of
+`layout/draw.tcl`, and extracted with capacitance only. Sizes are the bounding boxes of the GDS
+that `make layout` writes. Each block had zero DRC errors in the kit's KLayout deck and in Magic's
+full rules and an LVS match against its schematic in its own configuration, in the CI run named
+under Results. Bias, wl_driver and write_driver are not drawn yet and are simulated as schematics.
+
+| block | script | size | area | placement and matching |
+|---|---|---|---|---|
+| core | `core.tcl` | 32.7 um x 152.5 um | 4988 um2 | every read port in one column at one pitch, dummies at both ends, replica units spread so their centroid is the array's, clamp at the RBL end |
+| mirror | `mirror.tcl` | 63.1 um x 41.6 um | 2625 um2 | MMI and MMO two fingers each in one row, ABBA with a dummy at each end, every finger in one orientation; MCI and MCO the same in the row below; MI and MO buses of equal length on metal 2 |
+| comparator | `comparator.tcl` | 20.7 um x 44.3 um | 916 um2 | input pair as a 2 x 2 common-centroid quad with dummies; latch pairs mirror-symmetric about one axis; net3 and net4, O1 and O2 cross as mirror images; INP and INN leave at the top edge and CLKC at the bottom, with the VSS rail between |
+| integrator | `integrator.tcl` | 90.2 um x 57.8 um | 5218 um2 | the five 27.42 um MIM units placed 3 + 2, top plates on a metal-4 VINT bus between the rows; switches at VINT's corner; control lines never on VINT's metal or beside it |
+| wl_buf | `wl_buf.tcl` | 69.2 um x 29.1 um | 2013 um2 | input pair as an ABBA quad with dummies; the four tail and eight boost units in one row around the boost diode, with dummies; VWLH leaves on a 1 um metal-2 wire |
+
+The drawn blocks add up to 15760 um2. The pictures are drawn by `layout/plot_layout.py`
+(`make layout-plot`); a tall block is turned on its side.
 
 ![Core layout](core_layout.png)
 
-The picture is drawn by `layout/plot_layout.py` from the GDS that `make layout` writes.
+![Mirror layout](mirror_layout.png)
+
+![Comparator layout](comparator_layout.png)
+
+![Integrator layout](integrator_layout.png)
+
+![wl_buf layout](wl_buf_layout.png)
 
 ## The model
 
@@ -191,6 +247,11 @@ extracted core), the model counted exactly 4 N at every N at all five corners, a
 count of the transistors at N = 0, 1, 8 and 16 (the transistors read 31 at N = 8 at fs_cold and 63
 at N = 16 at sf_cold). The measured parameters stay within 1 % of the nominal unit current and
 gain at every corner, while C_INT moves from 6.85 pF (ff_hot) to 8.67 pF (ss_cold) and cancels.
+In the CI run on commit 79cd11c at tt, on the extracted signal path, the model bench measured a
+cell unit of 96.55 nA, a discharge replica of 96.38 nA, a mirror gain of 1.0016, C_INT of 8.12 pF
+(the drawn integrator's wiring adds to the five units) and a comparator offset of 0.80 mV with a
+delay of 29.1 ns, and the model and the transistors both counted 0, 4, 32 and 64. The sweep itself
+was not rerun on the extracted blocks.
 The two plots below are drawn by `scripts/datasheet_plots.py` (`make plots`) from `doc/sweep.csv`;
 RBL is the bitline level in the column-current testbench, with the keeper on.
 
@@ -201,7 +262,7 @@ RBL is the bitline level in the column-current testbench, with the keeper on.
 ## Clamp loop and mismatch
 
 The clamp's loop is broken at RBL by Tian's two injections, with one and sixteen rows and the
-keeper on and off. In the CI run on commit 5ed2b1b at tt the loop gain was 35.4 dB at low
+keeper on and off. In the CI run on commit 79cd11c at tt the loop gain was 35.4 dB at low
 frequency with the keeper off, it crossed unity near 1.05 MHz, and the phase margin was 82.2 deg
 at N = 1 and 89.7 deg at N = 16 (the least over all corners: 81.5 and 89.5 deg at fs_cold). The
 plot was drawn by `scripts/datasheet_plots.py` from that run's `loop.txt`.
@@ -209,10 +270,12 @@ plot was drawn by `scripts/datasheet_plots.py` from that run's `loop.txt`.
 ![Clamp loop gain](clamp_loop.png)
 
 The mismatch bench combines the column-to-replica current ratio at N = 16 and the comparator's
-offset into a full-scale count deviation, one value per sample with fixed seeds. The 50 samples of
-the CI run on commit 5ed2b1b at tt gave a mean of 0.16 and a sigma of 1.03 counts, against the
-limit of 2; the histogram was drawn from that run's sample logs. This is a transistor run with the
-extracted core, before any trim.
+offset into a full-scale count deviation, one value per sample with fixed seeds. The column current
+is read through the test pad's gate into a source at 0.85 V, and the replica current out of VINT
+held at the same level, so the deck is valid at every corner (failure note 'Mismatch deck starving
+the mirror at low supply'). The 50 samples of the CI run on commit 79cd11c at tt gave a mean of
+0.36 and a sigma of 0.97 counts, against the limit of 2; the histogram was drawn from that run's
+sample logs. This is a transistor run with the signal path extracted, before any trim.
 
 ![Mismatch histogram](mismatch_histogram.png)
 
@@ -228,18 +291,20 @@ The leaf cells are xschem schematics in `cells/`. `scripts/schematic_png.sh` exp
 
 ## Open items
 
-Nothing is pending in `signoff/pending`, and every row of the specification is met except the
-power stretch row (at most 4 uW), which is printed and gates nothing. These limits of the design
-and its verification remain:
+Every row of the specification is met except the power stretch row (at most 4 uW), which is printed
+and gates nothing. `signoff/pending` lists the blocks that are not drawn yet and the assembly of the
+column. These limits of the design and its verification remain:
 
-- Only the core is drawn. Every other block is simulated as its schematic with junction areas and
-  estimated wire loads.
-- The co-simulated whole-column benches carry up to one count of simulation error at the default
-  tolerances (design failure note 'Co-simulated column counting one low'); every off-by-one count
-  of the results lies within that.
-- The mismatch deck reads column-to-replica current ratios of 1.1 to 4.2 at ss_cold and 0.7 to 3.0
-  at fs_cold (2 samples each, single runs of 2026-12-26), against about 17 at tt. Its row (fs_sigma)
-  is required at tt alone and is met there, but the deck is not valid at the other corners yet.
+- Bias, wl_driver and write_driver are not drawn yet and are simulated as their schematics with
+  junction areas, and the wires between blocks are estimated loads until the column is assembled.
+- A block's own configuration simulates every other block as its schematic, the core included, so
+  the core there carries no wire capacitance.
+- The comparator's drawn drains are larger than its schematic's junction areas, so its decision
+  delay in the model bench's testbench is 29.1 ns at tt on the extraction (CI run on commit
+  79cd11c) against 22.5 ns on the schematic (CI run on commit 5ed2b1b); both are far inside the
+  half cycle before the counter samples it.
+- `make margins`, `make crossings` and `make sweep` were not rerun with the drawn blocks; their
+  records in `doc/` are on the schematics and the drawn core.
 - Near its trip point the comparator's decisions flip over a band of about 2 mV at ff_hot (about
   0.3 of a count) in the model bench's comparator testbench; the model takes the middle of the band.
 - The model has no supply dependence and no start-up: it reads VDD and VSS but does not use them,
