@@ -109,9 +109,9 @@ wake cycles.
 The `testmode` bench holds TEST for 40 cycles with all sixteen rows active and ATEST at 0.9 V, then
 converts at N = 16, with the controller co-simulated and the signal path extracted. Because the
 keeper is off in TEST, the clamp and the mirror start from the cells' current alone, and after
-power-down the pad current needs up to 8 us to settle within 1 % (sf_cold, single run of
-2026-12-26, failure note 'Test pad read before its current settled'), so wait at least 10 us after
-TEST rises before you read it. In the CI run on commit 79cd11c the pad carried 1.541 to 1.548 uA
+power-down the pad current needs 5.5 to 7.8 us to settle within 1 % (ff_hot to sf_cold, CI run on
+commit 79cd11c, failure note 'Test pad read before its current settled'), so wait at least 10 us
+after TEST rises before you read it. In the CI run on commit 79cd11c the pad carried 1.541 to 1.548 uA
 against 95.6 to 97.2 nA sunk at VTH, 0.29 to 1.20 % from sixteen units (worst ff_hot), no COUNT or
 DONE bit rose while TEST was high, and the conversion after TEST counted 64 at every corner but
 sf_cold, where it counted 63 (unrounded 63.08).
