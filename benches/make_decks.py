@@ -67,7 +67,8 @@ def cosim_view():
         "* column takes let the comparator decide a few millivolts of overdrive the wrong way.",
         ".option klu method=gear maxord=2",
         "* At the default reltol of 1e-3 the comparator still decided up to 4 mV of overdrive the wrong",
-        "* way; 3e-4 makes every count its rounded crossing, for a third more time points.",
+        "* way; at 3e-4 the conversions that had read one off read their rounded crossing, for a third",
+        "* more time points. Within about 0.15 count of the rounding point the comparator's offset decides.",
         ".option reltol=3e-4", ""])
 
 
